@@ -108,17 +108,17 @@ set rows [list \
     [opamp::row 0 [list \
         [opamp::split_mos xp2p $source_p 0 2 0] \
         [list [opamp::mos xpb {d ibias g ibias s vdd}]] \
-        [list [opamp::mos xpbn {d nb g ibias s vdd}]] \
+        [list [opamp::mos xptr {d tailr g ibias s vdd}]] \
         [opamp::split_mos xpt $tail 0 2 0] \
         [list [opamp::mos xpbc {d vbnc g ibias s vdd} "" 1]] \
         [list [opamp::mos xpbk {d vbpk g vbpk s vdd} "" 1]] \
+        [list [opamp::mos xpd {d ed g ed s vdd} "" 1]] \
         [opamp::split_mos xp2n $source_n 0 2 1]]] \
     [opamp::row 0 [list \
         [opamp::split_mos xp2p $source_p 1 2 0] \
-        [list [opamp::mos xpe1 {d e1 g e1 s vdd}]] \
-        [list [opamp::mos xpem {d vcmfb g e1 s vdd}]] \
+        [list [opamp::mos xp1r {d nr g inp s tailr}]] \
         [opamp::split_mos xpt $tail 1 2 0] \
-        [list [opamp::mos xpe2 {d e2 g e2 s vdd} "" 1]] \
+        [list [opamp::mos xp2r {d nr g inn s tailr} "" 1]] \
         [opamp::split_mos xp2n $source_n 1 2 1]]] \
     [opamp::row 0 [list \
         [list [opamp::mos xpk2p {d outp g vbpk s dp}]] \
@@ -134,27 +134,27 @@ set rows [list \
         [list [opamp::mos xrp {d zp g vdd s o1p b vss}]] \
         [list [opamp::mos xnk2p {d outp g vbnc s cp}]] \
         [list [opamp::mos xnc1 {d o1p g vbnc s bp}]] \
+        [list [opamp::mos xncr {d nr g vbnc s br}]] \
         [list [opamp::mos xnc2 {d o1n g vbnc s bn} "" 1]] \
         [list [opamp::mos xnk2n {d outn g vbnc s cn} "" 1]] \
         [list [opamp::mos xrn {d zn g vdd s o1n b vss} "" 1]] \
         [list [opamp::capacitor xccn {top zn bottom outn} 1]]]] \
     [opamp::row 1 [list \
         [list [opamp::mos xn2p {d cp g o1p s vss}]] \
-        [list [opamp::mos xnf1 {d bp g nb s vss}]] \
-        [list [opamp::mos xnl1 {d bp g vcmfb s vss}]] \
-        [list [opamp::mos xnb {d nb g nb s vss}]] \
-        [list [opamp::mos xnbk {d vbpk g nb s vss}]] \
-        [list [opamp::mos xnbc {d vbnc g vbnc s vss}]] \
-        [list [opamp::mos xned {d vcmfb g vcmfb s vss}]] \
-        [list [opamp::mos xnl2 {d bn g vcmfb s vss} "" 1]] \
-        [list [opamp::mos xnf2 {d bn g nb s vss} "" 1]] \
+        [list [opamp::mos xnf1 {d bp g nr s vss}]] \
+        [list [opamp::mos xnbk {d vbpk g nr s vss}]] \
+        [list [opamp::mos xnlr {d br g nr s vss}]] \
+        [list [opamp::mos xnbc {d vbnc g vbnc s vss} "" 1]] \
+        [list [opamp::mos xnf2 {d bn g nr s vss} "" 1]] \
         [list [opamp::mos xn2n {d cn g o1n s vss} "" 1]]]] \
     [opamp::row 1 [list \
         [list [opamp::capacitor xcsp {top cmo bottom senp}]] \
         [list [opamp::resistor xrsp {r0 senp r1 cmo}]] \
-        [list [opamp::mos xe1 {d e1 g vcm s etail}]] \
-        [list [opamp::mos xet {d etail g nb s vss}]] \
-        [list [opamp::mos xe2 {d e2 g cmo s etail} "" 1]] \
+        [list [opamp::mos xe1p {d o1p g vcm s etail}]] \
+        [opamp::split_mos xe2 {d ed g cmo s etail} 0 2 0] \
+        [list [opamp::mos xet {d etail g nr s vss}]] \
+        [opamp::split_mos xe2 {d ed g cmo s etail} 1 2 1] \
+        [list [opamp::mos xe1n {d o1n g vcm s etail} "" 1]] \
         [list [opamp::resistor xrsn {r0 senn r1 cmo} 1]] \
         [list [opamp::capacitor xcsn {top cmo bottom senn} 1]]]]]
 

@@ -31,11 +31,11 @@ def test_netlist_form(tmp_path):
     found = instances(text)
     assert sorted(found) == sorted("x" + name for name in opamp.TOPOLOGY)
 
-    # twelve fingers of 8 um as w=8 m=12, and a 70 um resistor
+    # twelve fingers of 8 um as w=8 m=12, and a 140 um resistor
     input_device = found["xxp1"]
     assert input_device.split()[1:6] == ["o1p", "inp", "tail", "vdd", "sky130_fd_pr__pfet_01v8_lvt"]
     assert re.search(r"\bw='8' l='0.7' nf='1'.* m='12'$", input_device)
-    assert found["xxrsp"].split()[1:] == ["senp", "cmo", "vss", "sky130_fd_pr__res_xhigh_po_0p35", "l='70'", "mult='1'", "m='1'"]
+    assert found["xxrsp"].split()[1:] == ["senp", "cmo", "vss", "sky130_fd_pr__res_xhigh_po_0p35", "l='140'", "mult='1'", "m='1'"]
     assert found["xxccp"].split()[1:4] == ["zp", "outp", "sky130_fd_pr__cap_mim_m3_1"]
 
 

@@ -24,7 +24,7 @@ FAULTS = [
     ("device.xn2p", "kind", "nfet_nokit", "[device.xn2p] kind: 'nfet_nokit' is not a device of the sky130 kit"),
     ("device.xn2p", "kind", "pfet_01v8_lvt", "[device.xn2p] kind: pfet_01v8_lvt does not fit the topology"),
     ("device.xccp", "kind", "res_xhigh_po_0p35", "[device.xccp] kind: res_xhigh_po_0p35 does not fit the topology"),
-    ("device", "xned", DROP, "[device.xned]: missing"),
+    ("device", "xe2", DROP, "[device.xe2]: missing"),
     ("device", "xspare", {"kind": "nfet_01v8_lvt", "w": 1.0, "l": 1.0, "nf": 1}, "[device.xspare]: not a device of the topology"),
     ("network", "cos", DROP, "[network] cos: missing"),
     ("network", "cs", 0, "[network] cs: expected a positive number, got 0"),

@@ -17,12 +17,17 @@ PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "senp", "senn", "vcm", "ibi
 TOPOLOGY = {
     # bias
     "xpb": ("pfet_01v8_lvt", "ibias ibias vdd vdd"),
-    "xpbn": ("pfet_01v8_lvt", "nb ibias vdd vdd"),
-    "xnb": ("nfet_01v8_lvt", "nb nb vss vss"),
     "xpbc": ("pfet_01v8_lvt", "vbnc ibias vdd vdd"),
     "xnbc": ("nfet_01v8_lvt", "vbnc vbnc vss vss"),
     "xpbk": ("pfet_01v8_lvt", "vbpk vbpk vdd vdd"),
-    "xnbk": ("nfet_01v8_lvt", "vbpk nb vss vss"),
+    "xnbk": ("nfet_01v8_lvt", "vbpk nr vss vss"),
+
+    # replica of one first-stage half, which sets nr for the loads
+    "xptr": ("pfet_01v8_lvt", "tailr ibias vdd vdd"),
+    "xp1r": ("pfet_01v8_lvt", "nr inp tailr vdd"),
+    "xp2r": ("pfet_01v8_lvt", "nr inn tailr vdd"),
+    "xncr": ("nfet_01v8_lvt", "nr vbnc br vss"),
+    "xnlr": ("nfet_01v8_lvt", "br nr vss vss"),
 
     # first stage, pfet input with nfet cascodes and loads
     "xpt": ("pfet_01v8_lvt", "tail ibias vdd vdd"),
@@ -30,10 +35,8 @@ TOPOLOGY = {
     "xp2": ("pfet_01v8_lvt", "o1n inn tail vdd"),
     "xnc1": ("nfet_01v8_lvt", "o1p vbnc bp vss"),
     "xnc2": ("nfet_01v8_lvt", "o1n vbnc bn vss"),
-    "xnl1": ("nfet_01v8_lvt", "bp vcmfb vss vss"),
-    "xnl2": ("nfet_01v8_lvt", "bn vcmfb vss vss"),
-    "xnf1": ("nfet_01v8_lvt", "bp nb vss vss"),
-    "xnf2": ("nfet_01v8_lvt", "bn nb vss vss"),
+    "xnf1": ("nfet_01v8_lvt", "bp nr vss vss"),
+    "xnf2": ("nfet_01v8_lvt", "bn nr vss vss"),
 
     # second stage, cascoded common source
     "xn2p": ("nfet_01v8_lvt", "cp o1p vss vss"),
@@ -51,18 +54,16 @@ TOPOLOGY = {
     "xccp": ("cap_mim_m3_1", "zp outp"),
     "xccn": ("cap_mim_m3_1", "zn outn"),
 
-    # common-mode feedback
+    # common-mode feedback, sinking its correction straight from o1p and o1n
     "xrsp": ("res_xhigh_po_0p35", "senp cmo vss"),
     "xrsn": ("res_xhigh_po_0p35", "senn cmo vss"),
     "xcsp": ("cap_mim_m3_1", "cmo senp"),
     "xcsn": ("cap_mim_m3_1", "cmo senn"),
-    "xet": ("nfet_01v8_lvt", "etail nb vss vss"),
-    "xe1": ("nfet_01v8_lvt", "e1 vcm etail vss"),
-    "xe2": ("nfet_01v8_lvt", "e2 cmo etail vss"),
-    "xpe1": ("pfet_01v8_lvt", "e1 e1 vdd vdd"),
-    "xpe2": ("pfet_01v8_lvt", "e2 e2 vdd vdd"),
-    "xpem": ("pfet_01v8_lvt", "vcmfb e1 vdd vdd"),
-    "xned": ("nfet_01v8_lvt", "vcmfb vcmfb vss vss"),
+    "xet": ("nfet_01v8_lvt", "etail nr vss vss"),
+    "xe1p": ("nfet_01v8_lvt", "o1p vcm etail vss"),
+    "xe1n": ("nfet_01v8_lvt", "o1n vcm etail vss"),
+    "xe2": ("nfet_01v8_lvt", "ed cmo etail vss"),
+    "xpd": ("pfet_01v8_lvt", "ed ed vdd vdd"),
 }
 
 KINDS = {name: kind for name, (kind, _) in TOPOLOGY.items()}

@@ -25,18 +25,6 @@ w = 10.0
 l = 1.0
 nf = 1
 
-[device.xpbn]
-kind = "pfet_01v8_lvt"
-w = 10.0
-l = 1.0
-nf = 2
-
-[device.xnb]
-kind = "nfet_01v8_lvt"
-w = 4.0
-l = 0.5
-nf = 1
-
 [device.xpbc]
 kind = "pfet_01v8_lvt"
 w = 10.0
@@ -56,6 +44,37 @@ l = 0.5
 nf = 1
 
 [device.xnbk]
+kind = "nfet_01v8_lvt"
+w = 4.0
+l = 0.5
+nf = 1
+
+# Replica of one first-stage half: two tail units, pair and cascode at the main devices' current density
+[device.xptr]
+kind = "pfet_01v8_lvt"
+w = 10.0
+l = 1.0
+nf = 2
+
+[device.xp1r]
+kind = "pfet_01v8_lvt"
+w = 6.86
+l = 0.7
+nf = 1
+
+[device.xp2r]
+kind = "pfet_01v8_lvt"
+w = 6.86
+l = 0.7
+nf = 1
+
+[device.xncr]
+kind = "nfet_01v8_lvt"
+w = 2.57
+l = 0.5
+nf = 1
+
+[device.xnlr]
 kind = "nfet_01v8_lvt"
 w = 4.0
 l = 0.5
@@ -91,18 +110,6 @@ kind = "nfet_01v8_lvt"
 w = 6.0
 l = 0.5
 nf = 3
-
-[device.xnl1]
-kind = "nfet_01v8_lvt"
-w = 2.0
-l = 1.0
-nf = 2
-
-[device.xnl2]
-kind = "nfet_01v8_lvt"
-w = 2.0
-l = 1.0
-nf = 2
 
 [device.xnf1]
 kind = "nfet_01v8_lvt"
@@ -143,15 +150,15 @@ nf = 12
 
 [device.xpk2p]
 kind = "pfet_01v8_lvt"
-w = 8.0
+w = 12.0
 l = 0.5
-nf = 24
+nf = 32
 
 [device.xpk2n]
 kind = "pfet_01v8_lvt"
-w = 8.0
+w = 12.0
 l = 0.5
-nf = 24
+nf = 32
 
 [device.xp2p]
 kind = "pfet_01v8_lvt"
@@ -180,22 +187,22 @@ nf = 1
 
 [device.xccp]
 kind = "cap_mim_m3_1"
-w = 15.8
-l = 15.8
+w = 16.1
+l = 16.1
 
 [device.xccn]
 kind = "cap_mim_m3_1"
-w = 15.8
-l = 15.8
+w = 16.1
+l = 16.1
 
 # Common-mode feedback
 [device.xrsp]
 kind = "res_xhigh_po_0p35"
-l = 70.0
+l = 140.0
 
 [device.xrsn]
 kind = "res_xhigh_po_0p35"
-l = 70.0
+l = 140.0
 
 [device.xcsp]
 kind = "cap_mim_m3_1"
@@ -211,40 +218,28 @@ l = 8.5
 kind = "nfet_01v8_lvt"
 w = 4.0
 l = 0.5
+nf = 4
+
+[device.xe1p]
+kind = "nfet_01v8_lvt"
+w = 16.0
+l = 2.0
 nf = 2
 
-[device.xe1]
+[device.xe1n]
 kind = "nfet_01v8_lvt"
-w = 8.0
-l = 1.0
+w = 16.0
+l = 2.0
 nf = 2
 
 [device.xe2]
 kind = "nfet_01v8_lvt"
-w = 8.0
-l = 1.0
-nf = 2
+w = 16.0
+l = 2.0
+nf = 4
 
-[device.xpe1]
+[device.xpd]
 kind = "pfet_01v8_lvt"
 w = 2.0
 l = 0.5
 nf = 1
-
-[device.xpe2]
-kind = "pfet_01v8_lvt"
-w = 2.0
-l = 0.5
-nf = 1
-
-[device.xpem]
-kind = "pfet_01v8_lvt"
-w = 2.0
-l = 0.5
-nf = 1
-
-[device.xned]
-kind = "nfet_01v8_lvt"
-w = 2.0
-l = 1.0
-nf = 2
