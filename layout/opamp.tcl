@@ -141,20 +141,20 @@ set rows [list \
         [list [opamp::capacitor xccn {top zn bottom outn} 1]]]] \
     [opamp::row 1 [list \
         [list [opamp::mos xn2p {d cp g o1p s vss}]] \
+        [list [opamp::mos xe1p {d o1p g vcm s etail}]] \
         [list [opamp::mos xnf1 {d bp g nr s vss}]] \
-        [list [opamp::mos xnbk {d vbpk g nr s vss}]] \
+        [list [opamp::mos xnbk {d vbpk g vbnc s vss}]] \
         [list [opamp::mos xnlr {d br g nr s vss}]] \
         [list [opamp::mos xnbc {d vbnc g vbnc s vss} "" 1]] \
         [list [opamp::mos xnf2 {d bn g nr s vss} "" 1]] \
+        [list [opamp::mos xe1n {d o1n g vcm s etail} "" 1]] \
         [list [opamp::mos xn2n {d cn g o1n s vss} "" 1]]]] \
     [opamp::row 1 [list \
         [list [opamp::capacitor xcsp {top cmo bottom senp}]] \
         [list [opamp::resistor xrsp {r0 senp r1 cmo}]] \
-        [list [opamp::mos xe1p {d o1p g vcm s etail}]] \
         [opamp::split_mos xe2 {d ed g cmo s etail} 0 2 0] \
         [list [opamp::mos xet {d etail g nr s vss}]] \
         [opamp::split_mos xe2 {d ed g cmo s etail} 1 2 1] \
-        [list [opamp::mos xe1n {d o1n g vcm s etail} "" 1]] \
         [list [opamp::resistor xrsn {r0 senn r1 cmo} 1]] \
         [list [opamp::capacitor xcsn {top cmo bottom senn} 1]]]]]
 

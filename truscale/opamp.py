@@ -20,7 +20,7 @@ TOPOLOGY = {
     "xpbc": ("pfet_01v8_lvt", "vbnc ibias vdd vdd"),
     "xnbc": ("nfet_01v8_lvt", "vbnc vbnc vss vss"),
     "xpbk": ("pfet_01v8_lvt", "vbpk vbpk vdd vdd"),
-    "xnbk": ("nfet_01v8_lvt", "vbpk nr vss vss"),
+    "xnbk": ("nfet_01v8_lvt", "vbpk vbnc vss vss"),
 
     # replica of one first-stage half, which sets nr for the loads
     "xptr": ("pfet_01v8_lvt", "tailr ibias vdd vdd"),

@@ -39,14 +39,14 @@ nf = 1
 
 [device.xpbk]
 kind = "pfet_01v8_lvt"
-w = 1.0
+w = 0.5
 l = 0.5
 nf = 1
 
 [device.xnbk]
 kind = "nfet_01v8_lvt"
-w = 4.0
-l = 0.5
+w = 0.6
+l = 2.0
 nf = 1
 
 # Replica of one first-stage half: two tail units, pair and cascode at the main devices' current density
@@ -113,13 +113,13 @@ nf = 3
 
 [device.xnf1]
 kind = "nfet_01v8_lvt"
-w = 4.0
+w = 4.16
 l = 0.5
 nf = 6
 
 [device.xnf2]
 kind = "nfet_01v8_lvt"
-w = 4.0
+w = 4.16
 l = 0.5
 nf = 6
 
@@ -164,13 +164,13 @@ nf = 32
 kind = "pfet_01v8_lvt"
 w = 10.0
 l = 1.0
-nf = 44
+nf = 46
 
 [device.xp2n]
 kind = "pfet_01v8_lvt"
 w = 10.0
 l = 1.0
-nf = 44
+nf = 46
 
 # Compensation
 [device.xrp]
@@ -187,13 +187,13 @@ nf = 1
 
 [device.xccp]
 kind = "cap_mim_m3_1"
-w = 16.1
-l = 16.1
+w = 15.84
+l = 15.84
 
 [device.xccn]
 kind = "cap_mim_m3_1"
-w = 16.1
-l = 16.1
+w = 15.84
+l = 15.84
 
 # Common-mode feedback
 [device.xrsp]
@@ -216,9 +216,9 @@ l = 8.5
 
 [device.xet]
 kind = "nfet_01v8_lvt"
-w = 4.0
+w = 3.8
 l = 0.5
-nf = 4
+nf = 3
 
 [device.xe1p]
 kind = "nfet_01v8_lvt"
