@@ -201,10 +201,10 @@ nfet fast, and ``fs`` the reverse, so the slowest pfet corner is ``sf_cold``.
        corners, so the output common mode sits from +117 to -89 mV off vcm in the
        reviewer's sizing, and at sf, -20 C with 1.425 V there is no operating point.
      - high
-     - Confirmed in our cell (+86 to -50 mV over five corners). Four attempts at a
-       higher DC gain failed on stability or start-up (``doc/opamp.rst``). The
-       start-up row stays on the pending list.
-     - the op-amp's ``startup`` row (pending), ``doc/opamp_cm_swing.sp``
+     - Confirmed in our first cell (+86 to -50 mV over five corners). Four
+       attempts at a higher DC gain failed on stability or start-up. The loads
+       now follow a replica of the tail (next review), and the start-up row is met.
+     - the op-amp's ``startup`` and ``crossing_startup`` rows, ``doc/opamp_cm_swing.sp``
    * - T4
      - The tail headroom is smallest at ``sf_cold``, not ss, and it vanishes at
        1.425 V. The plan's crossing at ss, -20 C and 1.425 V misses this case.
@@ -227,3 +227,79 @@ nfet fast, and ``fs`` the reverse, so the slowest pfet corner is ``sf_cold``.
      - The engine will solve Cos with Cin from its tables. Until then the bench
        networks use 600 fF from the sizes file.
      - ``engine:equations`` on the pending list
+
+Review of the replica-biased common-mode feedback
+-------------------------------------------------
+
+The op-amp's common-mode feedback and the bias of its first-stage loads were
+changed to meet the start-up row (``doc/opamp.rst``, common-mode feedback). A
+reviewer who had no part in the change got only the requirements, the plan and a
+description of the change with its schematic netlist (commit 5d417e8), and ran its
+own ngspice decks on it. Later sizing steps (``vbpk`` from ``vbnc``, a 460 uA second
+stage, a 57 uA error-pair tail and 0.53 pF Miller capacitors) came after the review
+and are in commit 2149b48. The reviewer found the nominal claims sound: the output
+common mode within -4 to +5 mV of ``vcm`` at the 15 corners and the 1.425 V crossings,
+no false operating point with the error pair in triode or reversed, a common-mode
+loop that defines both stages, start-up from either rail, and a symmetric 18 fF
+added to each input by the replica.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - With device mismatch the loop runs out of range. The error pair carries
+       only the difference between the tail's half and the loads, and the spread
+       of that difference (mostly the single small replica load and the two-unit
+       replica tail) is about 5 uA. In the reviewer's 40 seeds, 2 ended at a rail
+       at tt, 27 C and 7 at ss, -20 C with 1.425 V, and the others spread by a
+       sigma of 46 to 58 mV.
+     - high
+     - Confirmed and not fixed. Extracted, 40 samples at ``tt_room`` gave one
+       sample at a rail and -132 to +122 mV for the others, and the first cell
+       was no better. The fix needs DC gain ahead of the loads (a slow trim of
+       ``nr`` beside the fast path) and more range. It is listed as a miss.
+     - ``tests/test_opamp_mismatch.py`` (strict xfail), ``misses:opamp_cm_mismatch``
+       on the pending list
+   * - D2
+     - The error-pair tail and the ``vbpk`` bias followed ``nr``, so they starved
+       when the input common mode rose. At sf, -20 C with the inputs pulled to
+       1.06 V by CI at start-up, the outputs sat at 1.49 V for about 2 us.
+     - medium
+     - ``vbpk`` is now mirrored from ``vbnc``. The error-pair tail still follows the
+       replica. In the integrator the op-amp inputs return to ``vcmi`` in every
+       phi1, which breaks that state, but no bench starts the integrator with
+       floating inputs yet.
+     - ``review:opamp_input_cm_start`` on the pending list, for the integrator's
+       start-up bench
+   * - D3
+     - ``vbpk`` is low, so the upward output swing is small at the hot corners (20
+       mV of headroom on the pfet cascode above ``vcm`` at fs, 85 C, 1.425 V), and
+       the open-loop gain falls with a 0.4 V output step.
+     - medium
+     - Not fixed here. A replica of the output stack would set ``vbpk`` to follow
+       the cascode's VSG. This is the likely cause of the crossing's short loop
+       gain, and it belongs to the op-amp's margin work.
+     - ``opamp:spec:crossing_loop_gain`` on the pending list
+   * - D4
+     - At sf, -20 C and 1.425 V the tail is in triode at the nominal input common
+       mode, and its current falls as the input common mode rises.
+     - medium
+     - The replica follows the tail, so the cell keeps its working point. The
+       crossing rows hold start-up, loop gain and both phase margins there.
+       Settling at the crossings is not a row yet.
+     - the ``crossing_*`` rows of ``signoff/opamp.toml``; ``study:crossings``
+   * - D5
+     - The netlist writes fingers as ``m`` with ``mult`` = 1, and the kit scales
+       mismatch by ``mult``, so a schematic Monte Carlo gives each group the spread
+       of one finger (input-pair offset sigma 7.65 mV instead of 2.97 mV).
+     - medium
+     - No change to the netlist, whose form LVS matches. Sign-off mismatch runs
+       use the extracted netlist, which has one device per finger. The project's
+       own schematic mismatch test sets ``mult`` equal to ``m``.
+     - ``tests/test_opamp_mismatch.py::test_netlist_keeps_mult_and_m_equal``
