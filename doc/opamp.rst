@@ -320,11 +320,11 @@ them in rows. Each terminal goes up or down on its own metal2 stub to a metal3 t
 in the channel, with metal4 trunks for nets that span channels. The input pair is
 an ABBA row with a dummy finger at each end, and every matched pair is mirrored
 about the centre line. A p+ ring tied to ``vss`` surrounds the cell. The cell is
-115.6 um by 138.1 um. The error pair's vcm halves sit in the row of the
+118.1 um by 144.3 um. The error pair's vcm halves sit in the row of the
 second-stage devices, next to ``o1``, and ``xe2`` and its tail sit in the bottom
-row between the sense resistors. The extraction still shows one asymmetry that
-matters: inp carries 28.9 fF and inn 26.6 fF, because their metal4 stubs take
-different paths to the bottom edge.
+row between the sense resistors. The extraction of commit 2149b48 still shows one
+asymmetry that matters: inp carries 28.9 fF of wiring and inn 26.6 fF, because
+their metal4 stubs take different paths to the bottom edge.
 
 Sign-off results
 ----------------
