@@ -62,7 +62,7 @@ def test_netlist_keeps_mult_and_m_equal():
 
 
 # A random draw is a score here, and the seeds are fixed so that the figure
-# repeats. Extracted, 40 samples at tt_room ended with one sample at a rail
+# repeats. Extracted on commit 5d417e8, 40 samples at tt_room ended with one sample at a rail
 # and a spread of about 50 mV (doc/opamp.rst, mismatch).
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="the common-mode loop is proportional, so load mismatch moves the output common mode "
