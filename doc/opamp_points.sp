@@ -12,10 +12,19 @@ rsp outp senp 1
 rsn outn senn 1
 xop vdd 0 inp inn outp outn senp senn vcm ibias opamp
 
+* a copy of one nulling branch beside the cell, with its native device's
+* source held at o1p, for the branch's resistance at the corner
+eo1 o1copy 0 xop.o1p 0 1
+vrz zcopy o1copy 50m
+xrzcopy zcopy ycopy 0 sky130_fd_pr__res_high_po_2p85 l=2.1
+xrcopy ycopy vdd o1copy 0 sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 m=2
+
 .control
 op
 let supply_ma = -1000*i(vdd)
 print supply_ma
+let rz_ohm = -0.05/i(vrz)
+print rz_ohm
 foreach node outp xop.o1p xop.tail xop.tailr xop.bp xop.br xop.nr xop.cp xop.dp xop.vbnc xop.vbpk xop.etail xop.ed xop.zp
   print v($node)
 end
@@ -28,7 +37,6 @@ echo "xn2p id=$&@m.xop.xxn2p.msky130_fd_pr__nfet_01v8_lvt[id] vgs=$&@m.xop.xxn2p
 echo "xnk2p id=$&@m.xop.xxnk2p.msky130_fd_pr__nfet_01v8_lvt[id] vgs=$&@m.xop.xxnk2p.msky130_fd_pr__nfet_01v8_lvt[vgs] vds=$&@m.xop.xxnk2p.msky130_fd_pr__nfet_01v8_lvt[vds] vth=$&@m.xop.xxnk2p.msky130_fd_pr__nfet_01v8_lvt[vth] vdsat=$&@m.xop.xxnk2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] gm=$&@m.xop.xxnk2p.msky130_fd_pr__nfet_01v8_lvt[gm] gds=$&@m.xop.xxnk2p.msky130_fd_pr__nfet_01v8_lvt[gds] cgg=$&@m.xop.xxnk2p.msky130_fd_pr__nfet_01v8_lvt[cgg]"
 echo "xpk2p id=$&@m.xop.xxpk2p.msky130_fd_pr__pfet_01v8_lvt[id] vgs=$&@m.xop.xxpk2p.msky130_fd_pr__pfet_01v8_lvt[vgs] vds=$&@m.xop.xxpk2p.msky130_fd_pr__pfet_01v8_lvt[vds] vth=$&@m.xop.xxpk2p.msky130_fd_pr__pfet_01v8_lvt[vth] vdsat=$&@m.xop.xxpk2p.msky130_fd_pr__pfet_01v8_lvt[vdsat] gm=$&@m.xop.xxpk2p.msky130_fd_pr__pfet_01v8_lvt[gm] gds=$&@m.xop.xxpk2p.msky130_fd_pr__pfet_01v8_lvt[gds] cgg=$&@m.xop.xxpk2p.msky130_fd_pr__pfet_01v8_lvt[cgg]"
 echo "xp2p id=$&@m.xop.xxp2p.msky130_fd_pr__pfet_01v8_lvt[id] vgs=$&@m.xop.xxp2p.msky130_fd_pr__pfet_01v8_lvt[vgs] vds=$&@m.xop.xxp2p.msky130_fd_pr__pfet_01v8_lvt[vds] vth=$&@m.xop.xxp2p.msky130_fd_pr__pfet_01v8_lvt[vth] vdsat=$&@m.xop.xxp2p.msky130_fd_pr__pfet_01v8_lvt[vdsat] gm=$&@m.xop.xxp2p.msky130_fd_pr__pfet_01v8_lvt[gm] gds=$&@m.xop.xxp2p.msky130_fd_pr__pfet_01v8_lvt[gds] cgg=$&@m.xop.xxp2p.msky130_fd_pr__pfet_01v8_lvt[cgg]"
-echo "xrp id=$&@m.xop.xxrp.msky130_fd_pr__nfet_03v3_nvt[id] vgs=$&@m.xop.xxrp.msky130_fd_pr__nfet_03v3_nvt[vgs] vds=$&@m.xop.xxrp.msky130_fd_pr__nfet_03v3_nvt[vds] vth=$&@m.xop.xxrp.msky130_fd_pr__nfet_03v3_nvt[vth] vdsat=$&@m.xop.xxrp.msky130_fd_pr__nfet_03v3_nvt[vdsat] gm=$&@m.xop.xxrp.msky130_fd_pr__nfet_03v3_nvt[gm] gds=$&@m.xop.xxrp.msky130_fd_pr__nfet_03v3_nvt[gds] cgg=$&@m.xop.xxrp.msky130_fd_pr__nfet_03v3_nvt[cgg]"
 echo "xe1p id=$&@m.xop.xxe1p.msky130_fd_pr__nfet_01v8_lvt[id] vgs=$&@m.xop.xxe1p.msky130_fd_pr__nfet_01v8_lvt[vgs] vds=$&@m.xop.xxe1p.msky130_fd_pr__nfet_01v8_lvt[vds] vth=$&@m.xop.xxe1p.msky130_fd_pr__nfet_01v8_lvt[vth] vdsat=$&@m.xop.xxe1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] gm=$&@m.xop.xxe1p.msky130_fd_pr__nfet_01v8_lvt[gm] gds=$&@m.xop.xxe1p.msky130_fd_pr__nfet_01v8_lvt[gds] cgg=$&@m.xop.xxe1p.msky130_fd_pr__nfet_01v8_lvt[cgg]"
 echo "xet id=$&@m.xop.xxet.msky130_fd_pr__nfet_01v8_lvt[id] vgs=$&@m.xop.xxet.msky130_fd_pr__nfet_01v8_lvt[vgs] vds=$&@m.xop.xxet.msky130_fd_pr__nfet_01v8_lvt[vds] vth=$&@m.xop.xxet.msky130_fd_pr__nfet_01v8_lvt[vth] vdsat=$&@m.xop.xxet.msky130_fd_pr__nfet_01v8_lvt[vdsat] gm=$&@m.xop.xxet.msky130_fd_pr__nfet_01v8_lvt[gm] gds=$&@m.xop.xxet.msky130_fd_pr__nfet_01v8_lvt[gds] cgg=$&@m.xop.xxet.msky130_fd_pr__nfet_01v8_lvt[cgg]"
 .endc

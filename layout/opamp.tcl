@@ -14,6 +14,7 @@ if {![dict exists $sizes "" kit] || [dict get $sizes "" kit] ne "sky130"} {
 set ports {vdd vss inp inn outp outn senp senn vcm ibias}
 set port_edges {inp bottom inn bottom outp bottom outn bottom ibias bottom
     senp top senn top vcm top}
+set lay::matched {{inp inn}}
 
 namespace eval opamp {}
 
@@ -84,22 +85,35 @@ proc opamp::capacitor {instance nets {mirror 0}} {
     return [dict create name $instance part $part nets $nets mirror $mirror]
 }
 
+# Input pair as A B B A in one diffusion, a dummy finger at each end
+proc opamp::pair {first second} {
+    set a [opamp::size $first]
+    set b [opamp::size $second]
+    foreach key {kind w l nf} {
+        if {[dict get $a $key] != [dict get $b $key]} {
+            error "$first and $second must have equal $key"
+        }
+    }
+    set group [expr {int([dict get $a nf]) / 2}]
+    set kind [dict get $a kind]
+    set w [dict get $a w]
+    set l [dict get $a l]
+    set part [lay::pair "opamp_pair_${kind}_w[opamp::tag $w]_l[opamp::tag $l]_g$group" $kind $w $l $group]
+    set nets {ga1 inp ga2 inp gb1 inn gb2 inn da1 o1p da2 o1p db1 o1n db2 o1n s tail}
+    return [dict create name ${first}_$second part $part nets $nets mirror 0]
+}
+
 proc opamp::row {flip items} {
     return [dict create flip $flip items [concat {*}$items]]
 }
 
-# Input pair: A B B A with a dummy finger at each end, dummies tied to vdd
-set pair_a {d o1p g inp s tail}
-set pair_b {d o1n g inn s tail}
-set tied {d vdd g vdd s vdd}
-if {[opamp::parts xp1 2] ne [opamp::parts xp2 2]} {
-    error "xp1 and xp2 must have equal finger counts"
-}
 
 # Second-stage sources and the tail in two rows, bias pfets beside the tail
 set source_p {d dp g ibias s vdd}
 set source_n {d dn g ibias s vdd}
 set tail {d tail g ibias s vdd}
+set cascode_p {d outp g vbpk s dp}
+set cascode_n {d outn g vbpk s dn}
 
 # Each column of the two stages is stacked so that a row's drains meet the
 # next row's sources in the channel between them: sources and tail, then
@@ -121,23 +135,25 @@ set rows [list \
         [list [opamp::mos xp2r {d nr g inn s tailr} "" 1]] \
         [opamp::split_mos xp2n $source_n 1 2 1]]] \
     [opamp::row 0 [list \
-        [list [opamp::mos xpk2p {d outp g vbpk s dp}]] \
-        [list [opamp::mos xp1 $tied 1 0 _dummy_left]] \
-        [opamp::split_mos xp1 $pair_a 0 2 0] \
-        [opamp::split_mos xp2 $pair_b 0 2 0] \
-        [opamp::split_mos xp2 $pair_b 1 2 1] \
-        [opamp::split_mos xp1 $pair_a 1 2 1] \
-        [list [opamp::mos xp1 $tied 1 1 _dummy_right]] \
-        [list [opamp::mos xpk2n {d outn g vbpk s dn} "" 1]]]] \
+        [opamp::split_mos xpk2p $cascode_p 0 3 0] \
+        [opamp::split_mos xpk2p $cascode_p 1 3 0] \
+        [opamp::split_mos xpk2n $cascode_n 1 3 1] \
+        [opamp::split_mos xpk2n $cascode_n 0 3 1]]] \
+    [opamp::row 0 [list \
+        [opamp::split_mos xpk2p $cascode_p 2 3 0] \
+        [list [opamp::pair xp1 xp2]] \
+        [opamp::split_mos xpk2n $cascode_n 2 3 1]]] \
     [opamp::row 1 [list \
         [list [opamp::capacitor xccp {top zp bottom outp}]] \
-        [list [opamp::mos xrp {d zp g vdd s o1p b vss}]] \
+        [list [opamp::resistor xrzp {r0 zp r1 yp}]] \
+        [list [opamp::mos xrp {d yp g vdd s o1p b vss}]] \
         [list [opamp::mos xnk2p {d outp g vbnc s cp}]] \
         [list [opamp::mos xnc1 {d o1p g vbnc s bp}]] \
         [list [opamp::mos xncr {d nr g vbnc s br}]] \
         [list [opamp::mos xnc2 {d o1n g vbnc s bn} "" 1]] \
         [list [opamp::mos xnk2n {d outn g vbnc s cn} "" 1]] \
-        [list [opamp::mos xrn {d zn g vdd s o1n b vss} "" 1]] \
+        [list [opamp::mos xrn {d yn g vdd s o1n b vss} "" 1]] \
+        [list [opamp::resistor xrzn {r0 zn r1 yn} 1]] \
         [list [opamp::capacitor xccn {top zn bottom outn} 1]]]] \
     [opamp::row 1 [list \
         [list [opamp::mos xn2p {d cp g o1p s vss}]] \

@@ -197,7 +197,7 @@ proc lay::resistor {name kind length stripes} {
     if {[dict exists $parts $name]} {
         return [dict get $parts $name]
     }
-    if {$kind ne "res_xhigh_po_0p35"} {
+    if {![regexp {^res_x?high_po_[0-9]p[0-9]+$} $kind]} {
         error "no resistor part for kind $kind"
     }
     new_cell $name
@@ -275,4 +275,124 @@ proc lay::mim {name kind w l top_side bottom_side} {
     draw_stubs $frame [list $middle $middle] $pins
     return [finish [dict create cell $name frame $frame pins $pins tap none \
         caps [list [list [expr {$l - $clear}] [expr {$r + $clear}]]]]]
+}
+
+# Input pair in one diffusion: a dummy finger, then A B B A groups of
+# `group` fingers each, then a dummy finger.  Group edges and the dummies'
+# outer sides are sources, so neighbouring groups share a source and the
+# dummies sit on the source net with their gates strapped to it.
+# Pins: ga1 gb1 gb2 ga2 (gates), da1 db1 db2 da2 (drains), s (sources).
+proc lay::pair {name kind w l group} {
+    variable parts
+    variable margin
+    if {[dict exists $parts $name]} {
+        return [dict get $parts $name]
+    }
+    if {$kind ne "pfet_01v8_lvt"} {
+        error "no pair part for kind $kind"
+    }
+    if {$group % 2} {
+        error "$name: a group needs an even finger count"
+    }
+    set nf [expr {4 * $group + 2}]
+    new_cell $name
+    set device sky130_fd_pr__$kind
+    set parameters [dict merge [sky130::${device}_defaults] \
+        [dict create w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]]
+    sky130::${device}_draw $parameters
+
+    lassign [measure pdiff,pdiffc] dl db dr dt
+    lassign [measure pc] gl gb gr gt
+    set pitch [expr {($dr - $dl - 58) / $nf}]
+    if {$pitch * $nf != $dr - $dl - 58} {
+        error "$name: finger pitch off grid"
+    }
+    set contacts {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend contacts [expr {$dl + 29 + $index * $pitch}]
+    }
+    set half_contact [expr {($gr - $gl - ($nf - 1) * $pitch) / 2}]
+    set fingers {}
+    for {set index 0} {$index < $nf} {incr index} {
+        lappend fingers [expr {[lindex $contacts $index] + $pitch / 2}]
+    }
+    set gate_y [expr {($gb + $gt) / 2}]
+    set drain_y [expr {$dt - 36}]
+    set source_y [expr {$db - 36 - 30}]
+
+    # groups as first and last finger
+    set groups [list \
+        [list 1 $group] \
+        [list [expr {$group + 1}] [expr {2 * $group}]] \
+        [list [expr {2 * $group + 1}] [expr {3 * $group}]] \
+        [list [expr {3 * $group + 1}] [expr {4 * $group}]]]
+
+    # gate straps, one per group
+    foreach span $groups {
+        lassign $span first last
+        rect m1 [expr {[lindex $fingers $first] - $half_contact - 10}] [expr {$gate_y - 23}] \
+            [expr {[lindex $fingers $last] + $half_contact + 10}] [expr {$gate_y + 23}]
+    }
+
+    # drain buses on m2, one per group
+    foreach span $groups {
+        lassign $span first last
+        set drains {}
+        for {set index [expr {$first + 1}]} {$index <= $last} {incr index 2} {
+            lappend drains [lindex $contacts $index]
+            via1 [lindex $contacts $index] $drain_y
+        }
+        rect m2 [expr {[lindex $drains 0] - 28}] [expr {$drain_y - 36}] \
+            [expr {[lindex $drains end] + 28}] [expr {$drain_y + 36}]
+    }
+
+    # sources, the dummies' outer sides included, down to one strap
+    set sources {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        if {$index == 0 || $index == $nf || $index % 2 == 1} {
+            lappend sources [lindex $contacts $index]
+        }
+    }
+    foreach x $sources {
+        rect m1 [expr {$x - 23}] [expr {$source_y - 30}] [expr {$x + 23}] $db
+    }
+    rect m1 [expr {[lindex $sources 0] - 36}] [expr {$source_y - 30}] \
+        [expr {[lindex $sources end] + 36}] [expr {$source_y + 30}]
+
+    # dummy gates to their outer source contact
+    foreach finger [list 0 [expr {$nf - 1}]] contact [list 0 $nf] {
+        set x [lindex $contacts $contact]
+        set gate_x [lindex $fingers $finger]
+        rect m1 [expr {min($x, $gate_x) - 23}] [expr {$gate_y - 23}] \
+            [expr {max($x, $gate_x) + 23}] [expr {$gate_y + 23}]
+        rect m1 [expr {$x - 23}] [expr {$drain_y - 60}] [expr {$x + 23}] [expr {$gate_y + 23}]
+    }
+
+    # pins mirror about the centre: drains at each group's first or last
+    # drain, gates at each group's inner or outer finger
+    set centre [lindex $contacts [expr {$nf / 2}]]
+    via1 $centre $source_y
+    set pins {}
+    set starts {}
+    foreach role {da1 db1 db2 da2} span $groups side {left left right right} {
+        lassign $span first last
+        set index [expr {$side eq "left" ? $first + 1 : $last}]
+        lappend pins [pin $role top [lindex $contacts $index]]
+        lappend starts $drain_y
+    }
+    foreach role {ga1 gb1 gb2 ga2} span $groups side {left left right right} {
+        lassign $span first last
+        set x [lindex $fingers [expr {$side eq "left" ? $last : $first}]]
+        via1 $x $gate_y
+        lappend pins [pin $role top $x]
+        lappend starts $gate_y
+    }
+    lappend pins [pin s bottom $centre]
+    lappend starts $source_y
+
+    lassign [cell_box] l b r t
+    set frame [list [expr {$l - $margin}] [expr {$b - $margin}] \
+        [expr {$r + $margin}] [expr {$t + $margin}]]
+    draw_stubs $frame $starts $pins
+    return [finish [dict create cell $name frame $frame pins $pins tap ntap caps {}]]
 }

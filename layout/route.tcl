@@ -6,6 +6,18 @@ namespace eval lay {
         track 80 power_track 160 track_space 70 channel_clear 90 \
         trunk 80 power_trunk 200 trunk_space 70 ring 120 ring_clear 300]
     variable power {vdd vss}
+    variable matched {}
+}
+
+# Partner of a net in a matched pair, or "" for an unmatched net
+proc lay::partner {net} {
+    variable matched
+    foreach pair $matched {
+        lassign $pair first second
+        if {$net eq $first} {return $second}
+        if {$net eq $second} {return $first}
+    }
+    return ""
 }
 
 proc lay::rule {name} {
@@ -379,6 +391,89 @@ proc lay::plan_trunks {rows channels pins} {
         set net [dict get $pin net]
         if {$net ni $nets && $net ni $power} {lappend nets $net}
     }
+    # matched pairs get trunks mirrored about the centre line, first net left
+    variable matched
+    foreach pair $matched {
+        lassign $pair first second
+        if {$first ni $nets || $second ni $nets} continue
+        set spans {}
+        foreach net $pair {
+            set used {}
+            foreach pin $pins {
+                if {[dict get $pin net] eq $net && [dict get $pin channel] ni $used} {
+                    lappend used [dict get $pin channel]
+                }
+            }
+            set ys {}
+            foreach channel $used {
+                lappend ys [dict get [lindex $channels $channel] tracks $net]
+            }
+            lappend spans [list [expr {[tcl::mathfunc::min {*}$ys] - 40}] \
+                [expr {[tcl::mathfunc::max {*}$ys] + 40}]]
+        }
+        set half [expr {[rule trunk] / 2}]
+        set space [rule trunk_space]
+
+        # other nets' tracks from their pins, to find a mirror-clean offset
+        set others {}
+        foreach pin $pins {
+            set net [dict get $pin net]
+            if {$net in $pair || $net in $power} continue
+            set key [list [dict get $pin channel] $net]
+            if {[dict exists $others $key]} {
+                lassign [dict get $others $key] low high
+                dict set others $key [list [expr {min($low, [dict get $pin x])}] \
+                    [expr {max($high, [dict get $pin x])}]]
+            } else {
+                dict set others $key [list [dict get $pin x] [dict get $pin x]]
+            }
+        }
+
+        set top [tcl::mathfunc::max [lindex $spans 0 1] [lindex $spans 1 1]]
+
+        # the ports' keep-out needs 1.4 um between the two trunks
+        set offset 140
+        while 1 {
+            if {$offset > 20000} {error "no room for the trunks of $pair"}
+            set clear 1
+            dict for {key span} $others {
+                lassign $key channel net
+                if {[dict get [lindex $channels $channel] tracks $net] > $top} continue
+                lassign $span low high
+                set on_left [expr {-$offset >= $low - 60 - $half && -$offset <= $high + 60 + $half}]
+                set on_right [expr {$offset >= $low - 60 - $half && $offset <= $high + 60 + $half}]
+                if {$on_left != $on_right} {
+                    set clear 0
+                    break
+                }
+            }
+            if {!$clear} {
+                incr offset 10
+                continue
+            }
+            foreach net $pair x [list [expr {-$offset}] $offset] span $spans {
+                lassign $span low high
+                foreach block $blocks {
+                    lassign $block owner l r b t
+                    if {[overlaps [expr {$x - $half}] [expr {$x + $half}] $l $r $space] \
+                        && [overlaps $low $high $b $t $space]} {
+                        set clear 0
+                        break
+                    }
+                }
+                if {!$clear} break
+            }
+            if {$clear} break
+            incr offset 10
+        }
+        foreach net $pair x [list [expr {-$offset}] $offset] span $spans {
+            lassign $span low high
+            lappend trunks [dict create net $net x $x width [rule trunk]]
+            lappend blocks [list $net [expr {$x - $half}] [expr {$x + $half}] $low $high]
+        }
+        set nets [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact $nets $first] $second]
+    }
+
     foreach net [lsort $nets] {
         set used {}
         set xs {}
@@ -491,6 +586,15 @@ proc lay::build {rows} {
             set xs [dict get $spans [list $index $net]]
             foreach trunk $trunks {
                 if {[dict get $trunk net] eq $net} {lappend xs [dict get $trunk x]}
+            }
+
+            # matched nets span the same length of their channel
+            set other [partner $net]
+            if {$other ne "" && [dict exists $spans [list $index $other]]} {
+                lappend xs {*}[dict get $spans [list $index $other]]
+                foreach trunk $trunks {
+                    if {[dict get $trunk net] eq $other} {lappend xs [dict get $trunk x]}
+                }
             }
             set half [expr {[track_width $net] / 2}]
             if {$net in $power} {

@@ -38,6 +38,10 @@ def test_netlist_form(tmp_path):
     assert found["xxrsp"].split()[1:] == ["senp", "cmo", "vss", "sky130_fd_pr__res_xhigh_po_0p35", "l='140'", "mult='1'", "m='1'"]
     assert found["xxccp"].split()[1:4] == ["zp", "outp", "sky130_fd_pr__cap_mim_m3_1"]
 
+    # Cc, then the poly resistor, then the triode native device at o1p
+    assert found["xxrzp"].split()[1:] == ["zp", "yp", "vss", "sky130_fd_pr__res_high_po_2p85", "l='2.1'", "mult='1'", "m='1'"]
+    assert found["xxrp"].split()[1:6] == ["yp", "vdd", "o1p", "vss", "sky130_fd_pr__nfet_03v3_nvt"]
+
 
 def test_network_values_in_farads(tmp_path):
     assert main(["netlist", "opamp", "--sizes", str(CASES / "opamp_sizes.toml"), "--out-dir", str(tmp_path)]) == 0

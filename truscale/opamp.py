@@ -48,9 +48,11 @@ TOPOLOGY = {
     "xp2p": ("pfet_01v8_lvt", "dp ibias vdd vdd"),
     "xp2n": ("pfet_01v8_lvt", "dn ibias vdd vdd"),
 
-    # Miller compensation
-    "xrp": ("nfet_03v3_nvt", "zp vdd o1p vss"),
-    "xrn": ("nfet_03v3_nvt", "zn vdd o1n vss"),
+    # Miller compensation: Cc in series with a triode native device and a poly resistor
+    "xrp": ("nfet_03v3_nvt", "yp vdd o1p vss"),
+    "xrn": ("nfet_03v3_nvt", "yn vdd o1n vss"),
+    "xrzp": ("res_high_po_2p85", "zp yp vss"),
+    "xrzn": ("res_high_po_2p85", "zn yn vss"),
     "xccp": ("cap_mim_m3_1", "zp outp"),
     "xccn": ("cap_mim_m3_1", "zn outn"),
 

@@ -127,13 +127,13 @@ nf = 6
 [device.xn2p]
 kind = "nfet_01v8_lvt"
 w = 8.0
-l = 0.5
+l = 0.35
 nf = 12
 
 [device.xn2n]
 kind = "nfet_01v8_lvt"
 w = 8.0
-l = 0.5
+l = 0.35
 nf = 12
 
 [device.xnk2p]
@@ -151,14 +151,14 @@ nf = 12
 [device.xpk2p]
 kind = "pfet_01v8_lvt"
 w = 12.0
-l = 0.5
-nf = 32
+l = 1.0
+nf = 56
 
 [device.xpk2n]
 kind = "pfet_01v8_lvt"
 w = 12.0
-l = 0.5
-nf = 32
+l = 1.0
+nf = 56
 
 [device.xp2p]
 kind = "pfet_01v8_lvt"
@@ -177,23 +177,31 @@ nf = 46
 kind = "nfet_03v3_nvt"
 w = 4.0
 l = 0.5
-nf = 1
+nf = 2
 
 [device.xrn]
 kind = "nfet_03v3_nvt"
 w = 4.0
 l = 0.5
-nf = 1
+nf = 2
+
+[device.xrzp]
+kind = "res_high_po_2p85"
+l = 2.1
+
+[device.xrzn]
+kind = "res_high_po_2p85"
+l = 2.1
 
 [device.xccp]
 kind = "cap_mim_m3_1"
-w = 15.84
-l = 15.84
+w = 14.5
+l = 14.5
 
 [device.xccn]
 kind = "cap_mim_m3_1"
-w = 15.84
-l = 15.84
+w = 14.5
+l = 14.5
 
 # Common-mode feedback
 [device.xrsp]
@@ -222,20 +230,20 @@ nf = 3
 
 [device.xe1p]
 kind = "nfet_01v8_lvt"
-w = 16.0
-l = 2.0
+w = 8.0
+l = 1.0
 nf = 2
 
 [device.xe1n]
 kind = "nfet_01v8_lvt"
-w = 16.0
-l = 2.0
+w = 8.0
+l = 1.0
 nf = 2
 
 [device.xe2]
 kind = "nfet_01v8_lvt"
-w = 16.0
-l = 2.0
+w = 8.0
+l = 1.0
 nf = 4
 
 [device.xpd]
