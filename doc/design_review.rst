@@ -185,16 +185,20 @@ nfet fast, and ``fs`` the reverse, so the slowest pfet corner is ``sf_cold``.
        edge, and the loop gain came to 47 to 60 dB in the reviewer's sizing.
      - high
      - Our pair (W 96 um, L 0.7 um, body at vdd) keeps 0.10 V of drain margin
-       at ``fs_hot``, and the cascoded second stage carries the gain. The
-       extracted loop gain is 61.1 dB at ``fs_hot``, the worst corner, so the
-       margin is about 1 dB.
+       at ``fs_hot``, and the cascoded second stage carries the gain. The first
+       cell's extracted loop gain was 61.1 dB at ``fs_hot``. With the longer pfet
+       cascode it is 68.1 dB there and 64.8 dB at 1.425 V (``doc/opamp.rst``,
+       sign-off results).
      - the op-amp's ``loop_gain`` row at 15 corners
    * - T2
      - Sized at the slow and cold corner, the crossover at 85 C is too low to
        settle 6.9 time constants in 9 ns.
      - high
-     - gm1 is 1.15 mS at ``fs_hot`` with a 280 uA tail. The extracted settling is
-       9.4 ns at ``fs_hot``, the worst corner.
+     - gm1 is 1.15 mS at ``fs_hot`` with a 280 uA tail. The slow settling there
+       came from the native nulling device's spread, not from gm1. With half of
+       the nulling branch a poly resistor the extracted settling is 6.8 ns at
+       worst over the 15 corners (``doc/opamp.rst``, settling and loop gain at
+       fs_hot).
      - the op-amp's ``settling`` row at 15 corners
    * - T3
      - The current that the common-mode feedback must supply varies over the
@@ -282,10 +286,11 @@ added to each input by the replica.
        mV of headroom on the pfet cascode above ``vcm`` at fs, 85 C, 1.425 V), and
        the open-loop gain falls with a 0.4 V output step.
      - medium
-     - Not fixed here. A replica of the output stack would set ``vbpk`` to follow
-       the cascode's VSG. This is the likely cause of the crossing's short loop
-       gain, and it belongs to the op-amp's margin work.
-     - ``opamp:spec:crossing_loop_gain`` on the pending list
+     - ``vbpk`` still comes from a diode at a fixed current. The pfet cascode is
+       now 1 um long and 56 fingers wide, which raised the crossing's extracted
+       loop gain from 58.6 dB to 64.8 dB at ``fs_hot``, 1.425 V. A wider ``vbpk``
+       diode lowered it on the schematic, so the diode was left as it is.
+     - the op-amp's ``crossing_loop_gain`` row (met)
    * - D4
      - At sf, -20 C and 1.425 V the tail is in triode at the nominal input common
        mode, and its current falls as the input common mode rises.
@@ -303,3 +308,156 @@ added to each input by the replica.
        use the extracted netlist, which has one device per finger. The project's
        own schematic mismatch test sets ``mult`` equal to ``m``.
      - ``tests/test_opamp_mismatch.py::test_netlist_keeps_mult_and_m_equal``
+
+Review of the nulling branch and the output-stage sizing
+--------------------------------------------------------
+
+The op-amp's margin work changed the plan's nulling device. Two reviewers who had
+no part in it each got only the requirements, the plan and a description of the
+change with the schematic netlists before and after, and ran their own ngspice
+decks with their own loads. The first saw an intermediate step, in which a poly
+resistor alone replaced the native device and every pfet current source was 2 um
+long. The second saw the change as committed (native device and poly resistor in
+series, pfet sources back at 1 um, pfet cascodes 1 um by 56 fingers, a smaller
+common-mode error pair). Rows E1 to E9 are the first review's findings, and F1 to
+F7 the second's. The reviewers' phase margins come from their own benches and
+compare before with after. They are not the sign-off figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - The requirements name a triode NMOS in series with the Miller capacitor,
+       and the fault "Miller triode device shrunk fourfold". A poly resistor alone
+       removes both.
+     - high
+     - The native triode device stays, at half its old resistance (4 um by 2
+       fingers), with a 2.1 um poly resistor in series. ``miller_shrink`` divides
+       its width by four, and the schematic phase margin falls to 40.0 deg at
+       ``ss_hot``.
+     - the ``miller_shrink`` fault of ``signoff/opamp.toml``; LVS shows both
+       devices
+   * - E2
+     - A poly resistor does not follow gm2, which falls by about 24 % from cold
+       to hot. In the reviewer's bench, with the resistors and capacitors low,
+       the phase margin at ss, 85 C fell from 63.1 to 53.9 deg.
+     - high
+     - With the native device in series the branch rises by 34 % from
+       ``sf_cold`` to ``fs_hot``. On the schematic the worst phase margin at
+       ``ss_hot`` with both passives low is 65.3 deg, and the worst over all the
+       passive corners run is 64.1 deg (``sf_cold``, both low).
+     - the ``phase_margin`` row at the passive corners of ``signoff/opamp.toml``,
+       ``ss_hot`` and ``sf_cold`` with both low among them
+   * - E3
+     - The 15 corners of the specification never move the resistors or the MIM
+       capacitors, and the op-amp benches hold the network capacitors at their
+       sized values while Cc moves with the cap corner.
+     - medium
+     - Seven passive corners run in every sign-off, and the doc gives the full
+       set of ten (``doc/opamp.rst``, passive corners). Scaling the bench's
+       network with the cap corner made both rows easier on the schematic:
+       settling 6.8 ns instead of 8.3 ns at ``fs_hot`` with both high, phase
+       margin 66.6 deg instead of 64.1 deg at ``sf_cold`` with both low. The
+       benches therefore keep the sized network, the harder case.
+     - the passive corners of ``signoff/opamp.toml``
+   * - E4
+     - With 2 um pfet sources the ``ibias`` node carries four times the gate area,
+       and start-up after a fast ramp takes about twice as long.
+     - medium
+     - The pfet sources went back to 10 um by 1 um units. Our own start-up bench
+       had also failed at ``sf_cold`` with them.
+     - the ``startup`` and ``crossing_startup`` rows
+   * - E5
+     - The pfet current source lost headroom with 2 um units and a larger
+       cascode under the old ``vbpk`` diode.
+     - medium
+     - Not applicable to the 1 um units. At 1.425 V the current source keeps
+       90 mV or more over VDSsat and the cascode 147 mV or more at the four
+       extremes (operating points in ``doc/opamp.rst``).
+     - the ``crossing_loop_gain`` row
+   * - E6
+     - The 0.35 um second-stage device lowers o1 by up to 15 mV and leaves the
+       first-stage nfet cascode about 50 mV over VDSsat at 85 C.
+     - low
+     - Accepted. The loop-gain rows hold at the hot corners with 8 dB to spare.
+     - the ``loop_gain`` row at 15 corners
+   * - E7
+     - The resistor's body follows whatever lies under it, and over n-well it
+       would not be ``vss``.
+     - low
+     - The resistors sit over the p-substrate in the row of the Miller
+       capacitors, inside the cell's p+ ring, mirrored about the centre line.
+     - LVS and DRC of the op-amp
+   * - E8
+     - Resistor mismatch is about 1.3 % between the sides.
+     - low
+     - None needed. The effect on phase margin is below 0.5 deg by the
+       reviewer's estimate.
+     - none
+   * - E9
+     - The tail sits at its saturation edge at sf, -20 C and 1.425 V.
+     - medium
+     - Unchanged. This is finding D4 above.
+     - the ``crossing_*`` rows
+   * - F1
+     - The fourfold fault now fails the phase-margin row at only a few corners
+       (in the reviewer's bench ss, 85 C and the three fs corners). A sign-off
+       over fewer corners could miss it.
+     - high
+     - The gate runs the fault at every corner, and on our schematic it fails
+       with 20 deg to spare at ``ss_hot``. A second fault entry on settling was
+       not added because it would lengthen CI by about ten minutes.
+     - the ``miller_shrink`` fault at all corners
+   * - F2
+     - The poly resistor carries 30 to 60 % of the nulling branch but is not a
+       device the requirements name, so the named fault probes only part of it.
+     - medium
+     - Recorded here as a deviation from the plan. The triode device the
+       requirements name is still in series with Cc.
+     - this row
+   * - F3
+     - At 2.1 um the resistor is under one square long, so its contact
+       resistance carries most of its corner spread (307 to 450 ohm).
+     - medium
+     - Not changed. Two parallel 5.4 um segments would bring the spread from
+       about 19 % to 14 %. The passive corners cover the present spread.
+     - the passive corners of ``signoff/opamp.toml``
+   * - F4
+     - The plan still names a triode nfet_01v8_lvt, uses the native device only
+       in switches, has no resistor in the engine's tables or corners, and calls
+       the second stage plain common source.
+     - medium
+     - The plan is not ours to edit. ``doc/opamp.rst`` describes the cell as
+       built. The engine's tables and its nulling prediction need the resistor
+       model with its contact resistance and corners.
+     - ``engine:tables`` and ``engine:predictions`` on the pending list
+   * - F5
+     - The native device needs its own marker layers and spacing to the low
+       voltage n-well, and its body is the bare substrate under o1.
+     - medium
+     - The kit's generator draws the markers and its own ring, and DRC passes.
+       The substrate coupling is common to both sides.
+     - DRC and LVS of the op-amp
+   * - F6
+     - The ``vbpk`` diode is still 0.5 um long while the cascode is 1 um, so the
+       bias no longer tracks the cascode. The current source keeps 62 to 142 mV
+       over VDSsat in the reviewer's sweep, least at fs, -20 C and 1.425 V.
+     - low
+     - Not changed. The crossing loop gain is 64.8 dB extracted.
+     - the ``crossing_loop_gain`` row
+   * - F7
+     - The smaller error pair doubles the common-mode crossover and raises its
+       offset, by the reviewer's estimate from 0.6 to 1.3 mV sigma.
+     - low
+     - The common-mode margin is 74 deg or more, extracted, and least at
+       ``sf_cold`` and 1.425 V. The output common
+       mode under mismatch is already a listed miss, dominated by the replica
+       load (finding D1).
+     - ``phase_margin_cm`` row; ``misses:opamp_cm_mismatch``
+

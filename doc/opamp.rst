@@ -5,13 +5,14 @@ The op-amp is a fully differential two-stage Miller amplifier. The first stage i
 a pfet_01v8_lvt input pair with a pfet tail, nfet cascodes and nfet loads, with its
 input common mode at ``vcmi`` = 0.45 V. The second stage is a common-source
 nfet_01v8_lvt with a pfet current-source load, and both of its sides are cascoded.
-Each output is compensated by Cc in series with a native nfet_03v3_nvt whose gate
-is at ``vdd``. A 10 uA current sunk from ``ibias`` is mirrored to every branch.
-The first-stage loads take their gate voltage from a scaled replica of one
-first-stage half, and the common-mode feedback sinks its correction straight from
-the first-stage outputs. The sizes were found from hand calculations on ngspice
-operating points and are kept in ``sizes/opamp.toml``. The engine will size the
-cell in a later release.
+Each output is compensated by Cc in series with a triode native nfet_03v3_nvt,
+whose gate is at ``vdd``, and a poly resistor. A 10 uA current sunk from ``ibias``
+is mirrored to every branch. The first-stage loads take their gate voltage from a
+scaled replica of one first-stage half, and the common-mode feedback sinks its
+correction straight from the first-stage outputs. The sizes were found from hand
+calculations on ngspice operating points and from schematic scans over the
+corners, and are kept in ``sizes/opamp.toml``. The engine will size the cell in a
+later release.
 
 Ports
 -----
@@ -45,22 +46,26 @@ replica tail              xptr                   10 um x 2    1.0
 replica pair              xp1r, xp2r             6.86 um x 1  0.7
 replica cascode           xncr                   2.57 um x 1  0.5
 replica load              xnlr                   4 um x 1     0.5
-second stage              xn2p, xn2n             8 um x 12    0.5
+second stage              xn2p, xn2n             8 um x 12    0.35
 second-stage nfet cascode xnk2p, xnk2n           8 um x 12    0.5
-second-stage pfet cascode xpk2p, xpk2n           12 um x 32   0.5
+second-stage pfet cascode xpk2p, xpk2n           12 um x 56   1.0
 second-stage pfet source  xp2p, xp2n             10 um x 46   1.0
-nulling devices (native)  xrp, xrn               4 um x 1     0.5
-Miller capacitors         xccp, xccn             15.84 (MIM)  15.84
+nulling devices (native)  xrp, xrn               4 um x 2     0.5
+nulling resistors         xrzp, xrzn             res_high_po  2.1
+Miller capacitors         xccp, xccn             14.5 (MIM)   14.5
 sense resistors           xrsp, xrsn             xhigh_po     140
 sense capacitors          xcsp, xcsn             8.5 (MIM)    8.5
-error pair, vcm side      xe1p, xe1n             16 um x 2    2.0
-error pair, sense side    xe2                    16 um x 4    2.0
+error pair, vcm side      xe1p, xe1n             8 um x 2     1.0
+error pair, sense side    xe2                    8 um x 4     1.0
 error-pair tail           xet                    3.8 um x 3   0.5
 error-pair dump diode     xpd                    2 um x 1     0.5
 ========================= ====================== ============ ==========
 
-The Miller capacitors come to about 0.53 pF, the sense resistors to about 800 kohm
-and the sense capacitors to about 150 fF.
+The Miller capacitors come to 0.43 pF (ngspice AC on the kit model at the typical
+corner, against 0.429 pF from 2 fF/um2 on the drawn size plus 0.15 um). The
+nulling resistors are 2.85 um wide, and each nulling branch (native device and
+resistor in series) comes to 600 to 830 ohm over the corners below. The sense
+resistors come to about 800 kohm and the sense capacitors to about 150 fF.
 
 The pfet current sources are built from one unit (10 um by 1 um, 10 uA), so the
 tail carries 280 uA, the replica 20 uA and each second-stage branch 460 uA at the
@@ -79,39 +84,55 @@ the cascodes the loop gain came out about 10 dB under the 60 dB row at the hot
 corners, because pfet_01v8_lvt reaches an intrinsic gain of only 12 to 21 at L of
 0.5 um (tt_room and fs_hot).
 
-The nulling device is native. An nfet_01v8_lvt at the first-stage output with its
-gate at ``vdd`` had only 0.02 V of overdrive at ss, -20 C in the first sizing
-(threshold 0.78 V with the body effect), so the plan's fallback was taken. The
-native device has 0.86 V or more of overdrive at every corner below.
+The triode device in the nulling branch is native. An nfet_01v8_lvt at the
+first-stage output with its gate at ``vdd`` had only 0.02 V of overdrive at ss,
+-20 C in the first sizing (threshold 0.78 V with the body effect), so the plan's
+fallback was taken. The native device has 0.86 V or more of overdrive at every
+corner. On its own it went from 406 ohm at ``sf_cold`` to 776 ohm at ``fs_hot``,
+far more than gm2 moves, and that spread made ``fs_hot`` the slowest corner to
+settle (see the margins below). About half of the branch is therefore a poly
+resistor (res_high_po, 2.85 um by 2.1 um), whose value moves by about 15 % over
+the kit's resistor corners and by a few percent over temperature.
 
 Operating points
 ----------------
 
 The figures come from ``doc/opamp_points.sp`` (inputs held at 0.45 V, sense ports
-on the outputs) run with ngspice on ``netlist/opamp.spice`` of commit 2149b48 at
-each corner, after the corner's ``.lib`` and ``.temp`` lines and the supply were
-set. The headroom columns give the margin of VSD over VDSsat. The last four rows
-are the low-supply crossings.
+on the outputs) run with ngspice on ``netlist/opamp.spice`` of the design files
+committed with this text, at each corner, after the corner's ``.lib`` and
+``.temp`` lines and the supply were set. The headroom columns give the margin of
+VSD over VDSsat for the pair, the tail, the second-stage pfet cascode and the
+second-stage pfet source. The deck also holds a copy of one nulling branch with
+its native device's source at o1, and the branch column is its resistance. The
+last four rows are the low-supply crossings.
 
-========== ====== ======= ======= ======= ========= ========= =========== ========
-corner     vdd    supply  o1      tail    pair      tail      native      Rz
-           (V)    (mA)    (V)     (V)     margin(V) margin(V) VGS-Vth (V) (ohm)
-========== ====== ======= ======= ======= ========= ========= =========== ========
-tt_room    1.5    1.210   0.629   1.150   0.346     0.167     1.011       563
-ss_cold    1.5    1.156   0.673   1.275   0.462     0.073     0.854       515
-ff_hot     1.5    1.258   0.584   1.013   0.213     0.268     1.187       629
-sf_cold    1.5    1.128   0.612   1.313   0.572     0.041     1.030       406
-fs_hot     1.5    1.278   0.646   0.973   0.095     0.296     1.006       776
-ss_cold    1.425  1.132   0.673   1.257   0.448     0.015     0.779       550
-sf_cold    1.425  1.093   0.611   1.293   0.557     -0.014    0.955       426
-ff_hot     1.425  1.252   0.583   1.001   0.200     0.205     1.112       653
-fs_hot     1.425  1.272   0.646   0.962   0.083     0.233     0.931       818
-========== ====== ======= ======= ======= ========= ========= =========== ========
+========== ====== ======= ======= ======= ====== ====== ====== ====== ========
+corner     vdd    supply  o1      tail    pair   tail   pfet   pfet   nulling
+                                          margin margin casc.  source branch
+           (V)    (mA)    (V)     (V)     (V)    (V)    (V)    (V)    (ohm)
+========== ====== ======= ======= ======= ====== ====== ====== ====== ========
+tt_room    1.5    1.191   0.620   1.150   0.355  0.167  0.309  0.109  685
+ss_cold    1.5    1.140   0.668   1.275   0.466  0.073  0.351  0.123  656
+ff_hot     1.5    1.237   0.571   1.012   0.225  0.268  0.255  0.097  728
+sf_cold    1.5    1.110   0.601   1.313   0.582  0.041  0.376  0.110  599
+fs_hot     1.5    1.260   0.638   0.973   0.102  0.297  0.216  0.117  804
+ss_cold    1.425  1.115   0.668   1.257   0.452  0.015  0.287  0.110  674
+sf_cold    1.425  1.074   0.601   1.293   0.567  -0.014 0.314  0.096  610
+ff_hot     1.425  1.230   0.571   1.000   0.213  0.205  0.184  0.090  741
+fs_hot     1.425  1.253   0.638   0.961   0.090  0.233  0.147  0.109  826
+========== ====== ======= ======= ======= ====== ====== ====== ====== ========
 
 The two ends of the pair's window are visible here. At ``fs_hot`` the pair's drain
-margin is under 0.1 V, and at ``sf_cold`` the tail has only 41 mV over its VDSsat
-and delivers 233 uA instead of 280 uA. At ``sf_cold`` and 1.425 V the tail is just
-in triode. The replica follows it there, so the cell keeps its working point.
+margin is about 0.1 V, and at ``sf_cold`` the tail has only 41 mV over its VDSsat
+and delivers 233 uA instead of 280 uA. At ``sf_cold`` and 1.425 V the tail is
+just in triode and delivers 208 uA. The replica follows it there, so the cell keeps its working
+point.
+
+A hand calculation of the nulling branch at ``tt_room`` agrees with the deck. The
+poly resistor is 130 ohm of contacts plus 113.6 ohm per um of length, 369 ohm
+for 2.1 um (the kit model at the typical corner), and the native device gave
+563 ohm at 4 um in the first cell, so about 282 ohm at 8 um. The sum is 651 ohm
+against the 685 ohm of the deck, 5 % apart.
 
 Hand calculation
 ----------------
@@ -135,17 +156,108 @@ sf_cold    1.413  6.019  222    0.321 442    142    347      68
 fs_hot     1.152  5.317  285    0.295 360    106    311      71
 ========== ====== ====== ====== ===== ====== ====== ======== ==========
 
-This table is the one the first sizing was made from, with Cc = 0.51 pF and a
-440 uA second stage. It has not been recomputed for the present 0.53 pF and
-460 uA. Cc comes from the MIM model's 2 fF/um2 on the drawn size plus 0.15 um.
-Full pole-zero cancellation would need Rz = (1 + C2/Cc) / gm2, about 690 ohm at
-tt_room. The native device gives 560 ohm, which leaves the zero in the left
-half-plane near 800 MHz and costs little. After extraction the loop bench gave
+This table is the one the first sizing was made from, with Cc = 0.51 pF, a
+440 uA second stage and the native nulling device alone. It has not been
+recomputed for the present 0.43 pF and 460 uA, which came from the schematic
+scans in the next section. Full pole-zero cancellation would need
+Rz = (1 + C2/Cc) / gm2, about 690 ohm at tt_room. The first cell's native device
+gave 560 ohm there. The present branch gives 685 ohm at tt_room (operating points
+above), close to full cancellation. The first cell's extracted loop bench gave
 69.6 deg at worst (``sf_cold``), against the two-pole estimate of 68 to 71 deg.
 
-The current budget at the worst corner (``fs_hot``) is 1.28 mA of the 2.0 mA row:
-0.28 mA in the first stage, 0.92 mA in the second stage and about 0.08 mA in the
+The current budget at the worst corner (``fs_hot``) is 1.26 mA of the 2.0 mA row:
+0.28 mA in the first stage, 0.92 mA in the second stage and about 0.06 mA in the
 replica, the error pair and the bias branches.
+
+Settling and loop gain at fs_hot
+--------------------------------
+
+The first cell and commit 829babe settled slowest at ``fs_hot`` (9.41 ns
+extracted, 8.51 ns on the schematic), while the other extremes took 5.5 to
+7.2 ns. On the schematic a 4 mV step took 8.67 ns at ``fs_hot``, as long as the
+0.4 V step, so the slow settling was linear and not slewing. From 3 ns after the
+step the error fell by a factor of 2.3 per ns at ``fs_hot`` (a time constant of
+1.2 ns), against a factor of 4.3 per ns at ``ff_hot``.
+
+The cause was the nulling device. Its resistance rose from 406 ohm at ``sf_cold``
+to 776 ohm at ``fs_hot``, which put the nulling zero low at ``fs_hot`` and left a
+slow pole-zero pair in the closed loop there, and put it high at ``sf_cold``,
+where the phase margin is lowest. That is why phase margin and settling had moved
+together along one line whatever Cc, Rz or the pfet cascode. With an ideal
+resistor of fixed value in place of the device (schematic, netlist of 829babe,
+``signoff sim`` of the loop and settle benches), both ends improved at once:
+
+============== ========== ========== ========== ==========
+nulling        PM         settling   settling   settling
+(ohm)          sf_cold    fs_hot     ff_hot     tt_room
+               (deg)      (ns)       (ns)       (ns)
+============== ========== ========== ========== ==========
+native device  69.2       8.51       6.23       6.10
+400            68.0       8.03       7.41       6.45
+550            70.8       7.36       7.29       6.36
+625            72.1       5.63       6.98       6.09
+700            73.4       6.96       5.95       5.20
+775            74.7       7.93       6.02       5.62
+850            75.9       8.58       7.29       6.65
+1000           78.4       9.58       8.52       7.93
+============== ========== ========== ========== ==========
+
+A 0.1 % settling time jumps by part of a ring's period when the last ring moves
+across the band, so the columns are not smooth.
+
+A fixed resistor alone would not be the triode NMOS in series with the Miller
+capacitor that the requirements name, and the fresh review of that step found
+that it costs phase margin at the hot corners with the passives low, because gm2
+falls by about 24 % from cold to hot while a poly resistor barely moves (63.6 deg
+at ss, 85 C with resistors and capacitors low, schematic). The branch is
+therefore a native device of half the old resistance (4 um by 2 fingers) in
+series with a 2.1 um poly resistor. It comes to 599 ohm at ``sf_cold`` and
+804 ohm at ``fs_hot`` (operating points above), a ratio of 1.34 against 1.91 for
+the native device alone. The phase margin this freed pays for a smaller Cc
+(0.43 pF instead of 0.51 pF). xn2p and xn2n went from 0.5 um to 0.35 um, which
+cuts their gate capacitance on o1 and lifts the second pole.
+
+The loop gain at ``fs_hot`` is short because both stages lose gain there. At the
+schematic operating point of the first cell the first stage gave about 22 dB,
+limited by the pair's gm/gds of 13 with only 0.1 V of VSD margin. That margin is
+vcmi + \|Vtp\| - o1 and does not grow without moving ``vcmi``. The second stage
+gave about 54 dB, and the pfet cascode (gm/gds of 13 at 0.5 um) made its upper
+half the weaker one (123 kohm against 326 kohm below). A longer pfet cascode
+raises that half. The figures below are schematic runs of that step, with a
+4.58 um poly nulling resistor and no native device, Cc of 0.43 pF and xn2 at
+0.35 um. They give the loop gain at ``fs_hot`` at both supplies and the worst
+phase margin over ``fs_hot``, ``sf_cold`` and ``ss_cold`` with resistors and
+capacitors low:
+
+============================== ========== ========== ==========
+pfet cascode xpk2p, xpk2n      loop gain  loop gain  PM
+                               1.5 V      1.425 V    (deg)
+                               (dB)       (dB)
+============================== ========== ========== ==========
+12 um x 32, L 0.5 (829babe)    63.7       60.5       65.6
+12 um x 40, L 0.7              65.4       62.5       64.7
+12 um x 48, L 1.0              66.4       63.5       64.4
+12 um x 56, L 1.0 (chosen)     66.9       64.0       64.0
+12 um x 64, L 1.0              67.2       64.5       63.5
+============================== ========== ========== ==========
+
+Three other steps were simulated and left out. Doubling the length of every pfet
+current source (10 um by 2 um units, with the 0.5 um cascode) gave 66.2 dB and
+63.3 dB, but the gate area
+on ``ibias`` grew fourfold and the 10 uA reference could not charge it in time:
+start-up failed at ``sf_cold`` and at two of the four 1.425 V crossings. A wider
+``vbpk`` diode (0.7 um and 1.0 um) lowered the 1.425 V loop gain to 63.0 dB and
+61.0 dB. Raising the ``vbpk`` branch to 20 uA or 30 uA sped up its node but cost
+supply current.
+
+The common-mode error pair went from 16 um by 2 um to 8 um by 1 um with the same
+finger counts. With the larger cascodes, the extracted start-up of that step at
+``ss_cold`` with the resistors and capacitors high ended 12 mV over ``vcm``,
+because the sense node
+``cmo`` carried about 1.1 pF of xe2's gate behind the 400 kohm of the two sense
+resistors, and the outputs came down with a time constant of about 0.5 us after
+the supply ramp. A quarter of the gate area brings that figure to 1.4 mV on the
+schematic (8.2 mV with the old pair).
 
 Common-mode feedback
 --------------------
@@ -182,34 +294,35 @@ Common-mode figures
 ~~~~~~~~~~~~~~~~~~~
 
 The output common mode below is the level at the end of the start-up bench (both
-outputs, last 200 ns), extracted, from ``signoff run signoff/opamp.toml`` on commit
-2149b48. The 1.425 V rows are that run's ``crossing_startup`` cases. The two
-outputs differ by 1.8 to 2.9 mV, a differential offset that the hold network
-stores during the ramp, and the start-up row holds each output to 10 mV.
+outputs, mean over the last 200 ns), extracted, from ``signoff run
+signoff/opamp.toml`` on the design files of commit 1dc1bfb. The 1.425 V rows are
+that run's ``crossing_startup`` cases. The two outputs differ by up to 6 mV, a
+differential offset that the hold network stores during the ramp, and the
+start-up row holds each output to 10 mV.
 
 ========== ====== ============ ============ =======
 corner     vdd    outp - vcm   outn - vcm   started
            (V)    (mV)         (mV)
 ========== ====== ============ ============ =======
-tt_cold    1.5    +3.0         +0.3         1
-tt_room    1.5    +2.8         +0.1         1
-tt_hot     1.5    +2.6         +0.2         1
-ss_cold    1.5    +4.0         +1.2         1
-ss_room    1.5    +3.6         +0.9         1
-ss_hot     1.5    +3.2         +0.7         1
-ff_cold    1.5    +1.9         -0.8         1
-ff_room    1.5    +1.8         -0.7         1
-ff_hot     1.5    +1.8         -0.4         1
-sf_cold    1.5    +3.6         +0.8         1
-sf_room    1.5    +3.7         +0.9         1
-sf_hot     1.5    +3.8         +1.2         1
-fs_cold    1.5    +1.7         -0.8         1
-fs_room    1.5    +1.2         -1.1         1
-fs_hot     1.5    +0.5         -1.2         1
-ss_cold    1.425  +5.0         +2.3         1
-sf_cold    1.425  +4.4         +1.7         1
-ff_hot     1.425  +2.7         +0.6         1
-fs_hot     1.425  +1.5         -0.1         1
+tt_cold    1.5    -1.1         +0.2         1
+tt_room    1.5    -1.7         +0.3         1
+tt_hot     1.5    -1.7         +0.1         1
+ss_cold    1.5    -2.7         +3.0         1
+ss_room    1.5    -1.3         +0.8         1
+ss_hot     1.5    -1.8         +0.6         1
+ff_cold    1.5    -2.2         -0.6         1
+ff_room    1.5    -2.2         -0.7         1
+ff_hot     1.5    -2.0         -0.7         1
+sf_cold    1.5    -0.1         +1.1         1
+sf_room    1.5    -0.7         +1.7         1
+sf_hot     1.5    -0.4         +1.6         1
+fs_cold    1.5    -3.9         -1.6         1
+fs_room    1.5    -4.1         -2.0         1
+fs_hot     1.5    -4.2         -2.7         1
+ss_cold    1.425  -1.3         +4.3         1
+sf_cold    1.425  +0.5         +2.3         1
+ff_hot     1.425  -1.1         +0.4         1
+fs_hot     1.425  -3.2         -1.5         1
 ========== ====== ============ ============ =======
 
 Earlier attempts
@@ -259,6 +372,7 @@ run                              samples at a    others (mV)
                                          rail
 ================================ ======= ======= ==============
 extracted, tt_room, 5d417e8      40      1       -132 to +122
+schematic, tt, 1dc1bfb           10      2       -44 to +43
 schematic, tt, 2149b48           10      2       -38 to +42
 schematic, tt, first cell        10      1       -59 to +105
 ================================ ======= ======= ==============
@@ -279,85 +393,170 @@ change.
 Low-supply crossings
 --------------------
 
-The start-up and loop benches run at 1.425 V at ``ss_cold``, ``sf_cold``, ``ff_hot``
-and ``fs_hot`` as the rows ``crossing_startup``, ``crossing_loop_gain``,
-``crossing_phase_margin`` and ``crossing_phase_margin_cm`` of
+The start-up, loop and settle benches run at 1.425 V at ``ss_cold``, ``sf_cold``,
+``ff_hot`` and ``fs_hot`` as the rows ``crossing_startup``, ``crossing_loop_gain``,
+``crossing_settling``, ``crossing_phase_margin`` and ``crossing_phase_margin_cm`` of
 ``signoff/opamp.toml``. ``sf_cold`` had no working point at 1.425 V before the
 replica bias and now starts up like the other corners.
 
 The figures are the worst over the four networks, extracted, from the same
-sign-off run (commit 2149b48).
+sign-off run (design files of commit 1dc1bfb), except settling, which comes from
+``signoff sim signoff/opamp.toml settle --at vdd=1.425`` on the same extraction.
 
-========== ========= ========= ========= ======= =======
-corner     loop gain PM        PM, CM    supply  started
-           (dB)      (deg)     (deg)     (mA)
-========== ========= ========= ========= ======= =======
-ss_cold    70.5      72.8      80.1      1.130   1
-sf_cold    69.9      71.2      76.3      1.092   1
-ff_hot     63.7      73.6      86.5      1.250   1
-fs_hot     58.6      77.1      86.5      1.271   1
-========== ========= ========= ========= ======= =======
+========== ========= ========= ========= ========= ======= =======
+corner     loop gain PM        PM, CM    settling  supply  started
+           (dB)      (deg)     (deg)     (ns)      (mA)
+========== ========= ========= ========= ========= ======= =======
+ss_cold    83.9      72.6      78.0      5.78      1.112   1
+sf_cold    82.3      72.1      74.1      5.99      1.073   1
+ff_hot     70.8      72.6      85.0      7.23      1.227   1
+fs_hot     64.8      75.1      85.0      6.08      1.251   1
+========== ========= ========= ========= ========= ======= =======
 
-The loop gain at ``fs_hot`` and 1.425 V is short of 60 dB and is on the pending
-list. The second stage's pfet cascodes run out of room there, because ``vbpk`` is
-set by a diode at a fixed current and does not follow the cascode's own VSG.
+The loop gain at ``fs_hot`` and 1.425 V was 58.6 dB before the pfet cascodes grew
+and is now 64.8 dB, 4.8 dB over the row.
+
+Passive corners
+---------------
+
+The 15 corners of the specification all load the kit's typical resistors and MIM
+capacitors. We ran every bench once more with the resistors and the capacitors
+each at their low and high corner against ``ss_cold`` and ``ff_hot``, and with
+both low at ``sf_cold`` and both high at ``fs_hot``, the two combinations that
+came out worst on the schematic. In the names below ``rlo`` and ``rhi`` are the
+resistor corner and ``clo`` and ``chi`` the capacitor corner. The figures are
+extracted, from the same sign-off run as above, and every row holds at every one
+of these corners. Settling is the worse of the two step signs and the phase
+margins the worst over the four networks.
+
+================= ========= ========= ========= ========= =======
+corner            loop gain PM        PM, CM    settling  started
+                  (dB)      (deg)     (deg)     (ns)
+================= ========= ========= ========= ========= =======
+ss_cold_rlo_clo   85.0      66.7      80.1      6.76      1
+ss_cold_rlo_chi   85.0      74.4      82.9      5.00      1
+ss_cold_rhi_clo   85.8      68.3      80.9      5.05      1
+ss_cold_rhi_chi   85.8      76.2      83.7      5.98      1
+ff_hot_rlo_clo    73.1      67.7      83.6      7.86      1
+ff_hot_rlo_chi    73.1      74.8      85.8      6.71      1
+ff_hot_rhi_clo    73.6      69.1      84.4      6.35      1
+ff_hot_rhi_chi    73.6      76.4      86.6      8.02      1
+sf_cold_rlo_clo   84.0      66.0      78.1      6.96      1
+fs_hot_rhi_chi    68.3      78.5      86.5      9.79      1
+================= ========= ========= ========= ========= =======
+
+The capacitor corner moves the phase margin by about 8 deg, because Cc moves
+while the bench network stays at its sized values, and the resistor corner by
+about 2 deg. Settling at ``fs_hot`` with both high is the closest case, 9.79 ns
+against the 10 ns row, because the larger Cc and the larger nulling resistor
+both slow the loop there. On the schematic, scaling the bench network with the
+capacitor corner as well took that case to 6.8 ns, so the benches as they stand
+are the harder case. On the schematic, ``ss_hot`` with both low, which the first
+review pointed to, gave 65.3 deg and 7.90 ns, inside the figures above.
+
+``signoff/opamp.toml`` keeps the three closest cases in every sign-off: both low
+at ``sf_cold`` and at ``ff_hot``, and both high at ``fs_hot``. The other seven ran
+once, in the run above, because each corner adds about two minutes to CI and the
+fault runs repeat the loop bench at every corner.
 
 Faults
 ------
 
-``miller_shrink`` divides the width of xrp and xrn by four. Before the fault was
-wired in, the draft netlist was simulated with the loop bench at five corners.
-The phase margin fell from 67 to 75 deg to 0 to 24 deg, a shift of 43 to 75 deg.
-A fourfold Rz of about 2.2 kohm puts a pole 1/(Rz C1) near 230 MHz, close to the
-crossover. ``pair_drain_short`` adds a metal bar between o1p and o1n in the layout
-generator. LVS must fail.
+``miller_shrink`` divides the width of the native nulling devices xrp and xrn by
+four, which raises their part of the nulling branch fourfold (from about 300 ohm
+to 1.2 kohm at ``tt_room``). Before the fault was wired in, the patched schematic
+was simulated with the loop bench at the 15 corners, and the phase margin fell to
+40.0 deg at ``ss_hot`` and to 45 to 51 deg at ``ss_room`` and ``fs_room``. The
+larger branch puts a pole 1/(Rz C1) near the crossover. ``pair_drain_short`` adds
+a metal bar between o1p and o1n in the layout generator. LVS must fail.
 
 Layout
 ------
 
 ``layout/opamp.tcl`` draws every device with the PDK's Magic generators and routes
 them in rows. Each terminal goes up or down on its own metal2 stub to a metal3 track
-in the channel, with metal4 trunks for nets that span channels. The input pair is
-an ABBA row with a dummy finger at each end, and every matched pair is mirrored
-about the centre line. A p+ ring tied to ``vss`` surrounds the cell. The cell is
-118.1 um by 144.3 um. The error pair's vcm halves sit in the row of the
-second-stage devices, next to ``o1``, and ``xe2`` and its tail sit in the bottom
-row between the sense resistors. The extraction of commit 2149b48 still shows one
-asymmetry that matters: inp carries 28.9 fF of wiring and inn 26.6 fF, because
-their metal4 stubs take different paths to the bottom edge.
+in the channel, with metal4 trunks for nets that span channels. Every matched pair
+is mirrored about the centre line, and a p+ ring tied to ``vss`` surrounds the
+cell. From the bottom, the rows hold the pfet sources with the tail, the bias
+pfets and the replica pair (two rows), the pfet cascodes, the pfet cascodes' last third beside the input pair, the
+Miller capacitors with the nulling branches and the nfet cascodes, the nfet
+sources and loads with the error pair's ``vcm`` halves, and last the sense network
+with ``xe2`` and its tail. The cell is 123.4 um by 154.2 um.
+
+The input pair is one diffusion. A dummy finger sits at each end, then groups of
+six fingers in the order xp1, xp2, xp2, xp1. Every group begins and ends on a
+source, so neighbouring groups share a ``tail`` contact, and the dummies' gates
+and outer contacts are strapped to ``tail`` as well. Each group has its own gate
+strap and drain bus and brings both up to the channel above, at positions that
+mirror about the pair's centre.
+
+``inp`` and ``inn`` are routed as a matched pair. Their tracks in a channel span
+the same length, and their metal4 trunks and port stubs sit at mirrored positions
+either side of the centre line, at the smallest offset where every other net's
+track crosses both or neither. The extraction of commit 1dc1bfb gives 35.9 fF of
+wiring on ``inp`` and 36.2 fF on ``inn``, 0.8 % apart. Commit 2149b48 had 28.9 fF
+and 26.6 fF, 8.3 % apart.
 
 Sign-off results
 ----------------
 
-These are the extracted figures of ``signoff run signoff/opamp.toml`` on commit
-2149b48 over the 15 corners of the specification, beside those of the first cell
-(commit b3fffdb).
+These are the extracted figures of ``signoff run signoff/opamp.toml`` on the
+design files of commit 1dc1bfb over the 15 corners of the specification and the
+1.425 V crossings, beside those of commit 829babe (the cell before this work) and
+of the first cell (commit b3fffdb). The crossing settling comes from the
+``signoff sim`` run named above. The passive corners are in their own section.
 
-============================== ========= ============ ============ =========
-row                            limit     worst        first cell   status
-============================== ========= ============ ============ =========
-loop gain                      >= 60 dB  61.9 fs_hot  61.1 fs_hot  met
-phase margin                   >= 60 deg 69.7 sf_cold 69.6 sf_cold met
-common-mode phase margin       >= 60 deg 82.2 sf_cold 62.5 sf_cold met
-settling, 0.4 V to 0.1 %       <= 10 ns  9.41 fs_hot  9.42 fs_hot  met
-supply current                 <= 2.0 mA 1.277 fs_hot 1.28 fs_hot  met
-start-up (1 or 0)              >= 1      1            0            met
-cm_swing (own row)             10 mV     0.016 fs_hot 0.015 sf_hot met
-crossing_startup               >= 1      1            none         met
-crossing_loop_gain             >= 60 dB  58.6 fs_hot  none         pending
-crossing_phase_margin          >= 60 deg 71.2 sf_cold none         met
-crossing_phase_margin_cm       >= 60 deg 76.3 sf_cold none         met
-area (stretch)                 none      17113 um2    14284 um2    measured
-============================== ========= ============ ============ =========
+============================== ========= ============= ============= ============ =========
+row                            limit     worst         829babe       first cell   margin
+============================== ========= ============= ============= ============ =========
+loop gain                      >= 60 dB  68.1 fs_hot   61.9 fs_hot   61.1 fs_hot  8.1 dB
+phase margin                   >= 60 deg 70.9 sf_cold  69.7 sf_cold  69.6 sf_cold 10.9 deg
+common-mode phase margin       >= 60 deg 80.3 sf_cold  82.2 sf_cold  62.5 sf_cold 20.3 deg
+settling, 0.4 V to 0.1 %       <= 10 ns  6.77 sf_hot   9.41 fs_hot   9.42 fs_hot  3.23 ns
+supply current                 <= 2.0 mA 1.258 fs_hot  1.277 fs_hot  1.28 fs_hot  0.742 mA
+start-up (1 or 0)              >= 1      1             1             0            met
+cm_swing (own row)             10 mV     0.012 fs_hot  0.016 fs_hot  0.015 sf_hot 9.99 mV
+crossing_startup               >= 1      1             1             none         met
+crossing_loop_gain             >= 60 dB  64.8 fs_hot   58.6 fs_hot   none         4.8 dB
+crossing_settling              <= 10 ns  7.23 ff_hot   not run       none         2.77 ns
+crossing_phase_margin          >= 60 deg 72.1 sf_cold  71.2 sf_cold  none         12.1 deg
+crossing_phase_margin_cm       >= 60 deg 74.1 sf_cold  76.3 sf_cold  none         14.1 deg
+area (stretch)                 none      19109 um2     17113 um2     14284 um2    measured
+============================== ========= ============= ============= ============ =========
 
-Every row of the first cell is met at least as well, but the margins of the
-binding rows are the same as before and thin: 1.9 dB of loop gain at ``fs_hot``,
-0.6 ns of settling at ``fs_hot`` and 9.7 deg of phase margin at ``sf_cold``. The
-Miller capacitors were set so that settling and phase margin both stay at least at
-the first cell's figures. On the schematic the two move together along one line
-whatever Cc, Rz or the pfet cascode's size, and only a larger second stage moved
-that line a little. The common-mode figures are in the section above. The
-own row ``cm_swing`` shows the common-mode shift with the outputs 0.4 V apart.
+Loop gain and settling now have the margins we aimed at, 3 dB and 1 ns, at every
+corner of the specification and at the crossings. Over the passive corners the
+closest cases are 9.79 ns of settling at ``fs_hot`` with both high and 66.0 deg of
+phase margin at ``sf_cold`` with both low.
+
+The common-mode phase margin is the one row that came out lower than before, by
+1.9 deg at ``sf_cold`` and 2.2 deg at the ``sf_cold`` crossing. The common-mode
+crossover doubled (26.6 MHz against 12.6 MHz at ``sf_cold``, from a copy of the
+loop bench that also prints the crossover, on the two extracted netlists). The
+second reviewer's reading, which fits, is that the smaller error pair no longer
+loads ``cmo``, so the sense capacitors pass more of the output's movement at high
+frequency. The smaller Cc adds to it. We did not separate the two. On the schematic the margin went up
+instead (80.5 deg against 79.6 deg at ``sf_cold``). The old layout's extraction
+had added 2.6 deg to it, 1.4 deg from the extracted device geometry and 1.2 deg
+from wiring, while the new one takes 0.2 deg away. We tried a capacitor from
+``cmo`` to ground (100 to 500 fF), sense capacitors of 5 to 11 um, error pairs of
+8 um by 1.5 um, 10 um by 1.25 um and 12 um by 1.5 um, and a smaller error-pair
+tail with wider loads. None gained more than 0.9 deg on the schematic without
+losing start-up or the output common mode, and the old 16 um by 2 um pair gave
+less. A 15 um Cc gained about 1 deg, but its settling at ``fs_hot`` with both
+passives high was already 9.58 ns on the schematic, and extraction has added
+about 1.4 ns there. The row keeps 20 deg of margin.
+
+Wire resistance
+---------------
+
+With ``parasitics = "rc"`` the extracted netlist grows from 706 to 12966 lines,
+because every wire is cut into resistor segments, and a loop or settle run at one
+corner takes tens of minutes instead of about two. A whole sign-off with it would
+not fit in CI's hour, so ``signoff/opamp.toml`` keeps capacitance-only extraction.
+The rc extraction was run at the two corners that bind the rows (loop bench at
+``sf_cold`` and settle bench at ``fs_hot``). Their figures are in the closing note
+of this change, not here yet.
 
 Reproducing the numbers
 -----------------------

@@ -89,6 +89,20 @@ proc lay::finish {record} {
     return $record
 }
 
+# Source and drain contact centres of an nf-finger device; the end contacts
+# sit 0.145 um in from the ends of the diffusion
+proc lay::contacts {name dl dr nf} {
+    set pitch [expr {($dr - $dl - 58) / $nf}]
+    if {$pitch * $nf != $dr - $dl - 58} {
+        error "$name: finger pitch off grid"
+    }
+    set centres {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend centres [expr {$dl + 29 + $index * $pitch}]
+    }
+    return [list $pitch $centres]
+}
+
 # MOS part: gates strapped on top, drains on an m2 bus over the diffusion,
 # sources on an m1 strap below.  Gate, drain and source each get one stub,
 # and a device with its own guard ring gets a body stub (b) from the ring.
@@ -110,17 +124,9 @@ proc lay::mos {name kind w l nf} {
         [dict create w $w l $l nf $nf m 1 guard [expr {$ring ne "none"}] topc 1 botc 0]]
     sky130::${device}_draw $parameters
 
-    # the end contacts sit 0.145 um in from the ends of the diffusion
     lassign [measure $diff] dl db dr dt
     lassign [measure pc] gl gb gr gt
-    set pitch [expr {($dr - $dl - 58) / $nf}]
-    if {$pitch * $nf != $dr - $dl - 58} {
-        error "$name: finger pitch off grid"
-    }
-    set contacts {}
-    for {set index 0} {$index <= $nf} {incr index} {
-        lappend contacts [expr {$dl + 29 + $index * $pitch}]
-    }
+    lassign [contacts $name $dl $dr $nf] pitch contacts
     set drains {}
     set sources {}
     for {set index 0} {$index <= $nf} {incr index} {
@@ -303,14 +309,7 @@ proc lay::pair {name kind w l group} {
 
     lassign [measure pdiff,pdiffc] dl db dr dt
     lassign [measure pc] gl gb gr gt
-    set pitch [expr {($dr - $dl - 58) / $nf}]
-    if {$pitch * $nf != $dr - $dl - 58} {
-        error "$name: finger pitch off grid"
-    }
-    set contacts {}
-    for {set index 0} {$index <= $nf} {incr index} {
-        lappend contacts [expr {$dl + 29 + $index * $pitch}]
-    }
+    lassign [contacts $name $dl $dr $nf] pitch contacts
     set half_contact [expr {($gr - $gl - ($nf - 1) * $pitch) / 2}]
     set fingers {}
     for {set index 0} {$index < $nf} {incr index} {
