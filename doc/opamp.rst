@@ -552,12 +552,35 @@ Wire resistance
 
 With ``parasitics = "rc"`` the extracted netlist grows from 706 to 12966 lines,
 because every wire is cut into resistor segments, and a loop or settle run at one
-corner takes tens of minutes instead of about two. A whole sign-off with it would
-not fit in CI's hour, so ``signoff/opamp.toml`` keeps capacitance-only extraction.
-The rc extraction was run at the two corners that bind the rows (loop bench at
-``sf_cold`` and settle bench at ``fs_hot``). Their figures are in the closing note
-of this change, not here yet.
+corner takes tens of minutes instead of about two. We ran the loop bench at
+``sf_cold`` on it (``signoff sim`` with a copy of ``signoff/opamp.toml`` that sets
+``parasitics = "rc"``, design files of commit 1dc1bfb):
 
+========================== ============= =============
+figure at sf_cold           "c"           "rc"
+========================== ============= =============
+loop gain (dB)             84.4          39.2
+phase margin (deg)         70.9          65.1
+common-mode PM (deg)       80.3          80.3
+supply current (mA)        1.108         1.042
+========================== ============= =============
+
+The loop gain is not the amplifier's. The loop bench sets the op-amp inputs with
+1e12 ohm resistors and has no feedback at DC, so any offset is multiplied by the
+full open-loop gain. The "c" netlist is exactly symmetric and has none. The "rc"
+netlist carries a small systematic offset from unequal wire resistance (0.29 mV
+between the outputs with a differential DC servo, ``sf_cold``), enough to drive
+the outputs of the open loop into a rail, where the gain is low. With the same
+servo its output common mode is 6.5 mV off ``vcm`` at ``sf_cold``, and the supply
+current falls by about 3 % from the drop on the supply wiring. The phase margins
+of the table come from the same railed operating point and cannot be compared
+either. A loop bench that
+closes the loop at DC would be needed to judge "rc" fairly, and a whole sign-off
+with it would not fit in CI's hour, so ``signoff/opamp.toml`` keeps
+capacitance-only extraction (``study:opamp_rc`` on the pending list).
+The settle bench at ``fs_hot`` on the "rc" netlist had not finished after the
+30 minutes that ``signoff sim`` allows a run, so there is no "rc" settling
+figure.
 Reproducing the numbers
 -----------------------
 
