@@ -353,14 +353,15 @@ compare before with after. They are not the sign-off figures.
        ``ss_hot`` with both passives low is 65.3 deg, and the worst over all the
        passive corners run is 64.1 deg (``sf_cold``, both low).
      - the ``phase_margin`` row at the passive corners of ``signoff/opamp.toml``,
-       ``ss_hot`` and ``sf_cold`` with both low among them
+       ``sf_cold`` with both low among them; ``ss_hot`` with both low ran on the
+       schematic only
    * - E3
      - The 15 corners of the specification never move the resistors or the MIM
        capacitors, and the op-amp benches hold the network capacitors at their
        sized values while Cc moves with the cap corner.
      - medium
-     - Seven passive corners run in every sign-off, and the doc gives the full
-       set of ten (``doc/opamp.rst``, passive corners). Scaling the bench's
+     - Three passive corners run in every sign-off, and the doc gives the full
+       set of ten from one extracted run (``doc/opamp.rst``, passive corners). Scaling the bench's
        network with the cap corner made both rows easier on the schematic:
        settling 6.8 ns instead of 8.3 ns at ``fs_hot`` with both high, phase
        margin 66.6 deg instead of 64.1 deg at ``sf_cold`` with both low. The
