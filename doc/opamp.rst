@@ -173,7 +173,7 @@ Settling and loop gain at fs_hot
 --------------------------------
 
 The first cell and commit 829babe settled slowest at ``fs_hot`` (9.41 ns
-extracted, 8.51 ns on the schematic), while the other extremes took 5.5 to
+extracted, 8.51 ns on the schematic), while the other 14 corners took 4.0 to
 7.2 ns. On the schematic a 4 mV step took 8.67 ns at ``fs_hot``, as long as the
 0.4 V step, so the slow settling was linear and not slewing. From 3 ns after the
 step the error fell by a factor of 2.3 per ns at ``fs_hot`` (a time constant of
@@ -253,11 +253,10 @@ supply current.
 The common-mode error pair went from 16 um by 2 um to 8 um by 1 um with the same
 finger counts. With the larger cascodes, the extracted start-up of that step at
 ``ss_cold`` with the resistors and capacitors high ended 12 mV over ``vcm``,
-because the sense node
-``cmo`` carried about 1.1 pF of xe2's gate behind the 400 kohm of the two sense
-resistors, and the outputs came down with a time constant of about 0.5 us after
-the supply ramp. A quarter of the gate area brings that figure to 1.4 mV on the
-schematic (8.2 mV with the old pair).
+because the sense node ``cmo`` carried about 1.1 pF of xe2's gate behind the
+400 kohm of the two sense resistors. On the schematic the outputs came down from
+155 mV over ``vcm`` to 4 mV in the last 0.8 us of the run. A quarter of the gate
+area brings the end figure to 1.4 mV on the schematic (8.2 mV with the old pair).
 
 Common-mode feedback
 --------------------
@@ -478,10 +477,10 @@ them in rows. Each terminal goes up or down on its own metal2 stub to a metal3 t
 in the channel, with metal4 trunks for nets that span channels. Every matched pair
 is mirrored about the centre line, and a p+ ring tied to ``vss`` surrounds the
 cell. From the bottom, the rows hold the pfet sources with the tail, the bias
-pfets and the replica pair (two rows), the pfet cascodes, the pfet cascodes' last third beside the input pair, the
-Miller capacitors with the nulling branches and the nfet cascodes, the nfet
-sources and loads with the error pair's ``vcm`` halves, and last the sense network
-with ``xe2`` and its tail. The cell is 123.4 um by 154.2 um.
+pfets and the replica pair (two rows), the pfet cascodes, the pfet cascodes'
+last third beside the input pair, the Miller capacitors with the nulling
+branches and the nfet cascodes, the nfet sources and loads with the error pair's
+``vcm`` halves, and last the sense network with ``xe2`` and its tail. The cell is 123.4 um by 154.2 um.
 
 The input pair is one diffusion. A dummy finger sits at each end, then groups of
 six fingers in the order xp1, xp2, xp2, xp1. Every group begins and ends on a
