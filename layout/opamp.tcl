@@ -168,9 +168,11 @@ set rows [list \
     [opamp::row 1 [list \
         [list [opamp::capacitor xcsp {top cmo bottom senp}]] \
         [list [opamp::resistor xrsp {r0 senp r1 cmo}]] \
+        [list [opamp::capacitor xcfp {top cmo bottom bp}]] \
         [opamp::split_mos xe2 {d ed g cmo s etail} 0 2 0] \
         [list [opamp::mos xet {d etail g nr s vss}]] \
         [opamp::split_mos xe2 {d ed g cmo s etail} 1 2 1] \
+        [list [opamp::capacitor xcfn {top cmo bottom bn} 1]] \
         [list [opamp::resistor xrsn {r0 senn r1 cmo} 1]] \
         [list [opamp::capacitor xcsn {top cmo bottom senn} 1]]]]]
 

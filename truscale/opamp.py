@@ -61,6 +61,10 @@ TOPOLOGY = {
     "xrsn": ("res_xhigh_po_0p35", "senn cmo vss"),
     "xcsp": ("cap_mim_m3_1", "cmo senp"),
     "xcsn": ("cap_mim_m3_1", "cmo senn"),
+    # common-mode feedforward from cmo into the cascode sources, which offsets
+    # the input pair's tail capacitance in the common-mode loop
+    "xcfp": ("cap_mim_m3_1", "cmo bp"),
+    "xcfn": ("cap_mim_m3_1", "cmo bn"),
     "xet": ("nfet_01v8_lvt", "etail nr vss vss"),
     "xe1p": ("nfet_01v8_lvt", "o1p vcm etail vss"),
     "xe1n": ("nfet_01v8_lvt", "o1n vcm etail vss"),

@@ -222,6 +222,16 @@ kind = "cap_mim_m3_1"
 w = 8.5
 l = 8.5
 
+[device.xcfp]
+kind = "cap_mim_m3_1"
+w = 6.0
+l = 6.0
+
+[device.xcfn]
+kind = "cap_mim_m3_1"
+w = 6.0
+l = 6.0
+
 [device.xet]
 kind = "nfet_01v8_lvt"
 w = 3.8
