@@ -462,3 +462,94 @@ compare before with after. They are not the sign-off figures.
        load (finding D1).
      - ``phase_margin_cm`` row; ``misses:opamp_cm_mismatch``
 
+
+Review of the common-mode feedforward
+-------------------------------------
+
+The common-mode phase margin came out lower after the margin work, and we added
+two MIM capacitors from ``cmo`` to the first-stage cascode sources ``bp`` and
+``bn`` (``doc/opamp.rst``, common-mode loop compensation). A reviewer who had no
+part in it got the requirements, the plan, a description of the change and the
+schematic netlists before and after, with 76 fF capacitors and 140 um sense
+resistors, and ran its own ngspice decks with its own loads (schematic only, 560
+loop runs over 15 corners, two supplies, four networks and the resistor and MIM
+corners, plus step, start-up and noise runs at three to five corners). Rows G1 to
+G7 are its findings. The fixes were the two changes that followed, sense
+resistors of 70 um and capacitors of 40 fF. The figures in the fix column are our
+own schematic runs (``doc/opamp.rst`` gives the decks), not the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - The capacitors add 151 fF to ``cmo``, so the sense capacitors pass less of
+       a fast output movement. The common-mode crossover fell from 24.7 to
+       17.1 MHz at its worst (ss, 85 C, 1.425 V) and the least phase margin
+       inside the band from 76.1 to 69.1 deg, near 0.7 MHz.
+     - medium
+     - Capacitors of 40 fF instead of 76 fF. At ``ss_hot`` and 1.425 V (int
+       network) the crossover is 20.3 MHz against 25.0 MHz without the
+       capacitors, and the least in-band margin 73.8 deg against 79.5 deg.
+     - ``phase_margin_cm`` and ``crossing_phase_margin_cm``; the crossover and
+       the in-band margin are not rows
+   * - G2
+     - Every common-mode disturbance leaves a larger slow tail through the
+       sense resistors. After a 0.4 V differential step the output common mode
+       took 19.5 to 31.5 ns to come within 1 mV, against 12.8 to 16.5 ns.
+     - medium
+     - Partly fixed. The 70 um sense resistors halve the tail's time constant,
+       and the smaller capacitors shorten the recovery. It is 19.7 ns at
+       ``ss_cold`` and 25.7 ns at ``fs_hot`` (1.425 V) against 15.3 and 18.5 ns at
+       commit c0909f8. No row asks for common-mode recovery, and the
+       differential settling row is unchanged.
+     - ``cm_swing`` row; the recovery figure only in ``doc/opamp.rst``
+   * - G3
+     - Start-up after a 20 ns supply ramp took 70 to 135 ns longer, and at ss
+       and sf, -20 C, 1.425 V it no longer ended within 1 us (1018 and 1049 ns).
+     - medium
+     - The 70 um sense resistors make start-up faster than before: in our hold
+       bench the outputs stay within 10 mV from 678 ns (``ss_cold``) and 699 ns
+       (``sf_cold``) after the ramp, against 884 and 898 ns at commit c0909f8.
+       A new row runs the start-up bench with a 20 ns ramp at the four 1.425 V
+       extremes and wants the band from 0.8 us to 1 us after the ramp.
+     - ``crossing_startup_fast_ramp`` row
+   * - G4
+     - Not caused by the change. With the op-amp inputs held only by
+       capacitors, the loop latches after a supply ramp with the outputs near
+       ``vdd`` and the inputs at 1.1 to 1.4 V, before and after.
+     - medium
+     - Not fixed in the op-amp. The integrator must reset its op-amp inputs to
+       ``vcmi`` at power-up. This is finding D2 again.
+     - ``review:opamp_input_cm_start`` on the pending list
+   * - G5
+     - Noise of the sense resistors reaches ``bp`` and ``bn``. The output
+       common-mode noise rose by about 27 %, the differential noise did not
+       change, even with the two capacitors 5 % apart.
+     - low
+     - None needed. The capacitors are drawn alike and mirrored about the
+       centre line.
+     - LVS of the op-amp; no noise bench
+   * - G6
+     - The change closes no failing row, and its gain shows only at the
+       crossover.
+     - low
+     - The change answers the margin issue, which asks that no op-amp row end
+       lower than before. The crossover and the in-band margin are now in
+       ``doc/opamp.rst`` beside the phase margins, from our own decks. The
+       sign-off benches do not print them.
+     - none
+   * - G7
+     - Not caused by the change. In the reviewer's doubling network (feedback
+       factor about 0.21) the 0.4 V step took 13.0 to 17.4 ns to 0.1 %, before
+       and after.
+     - low
+     - The op-amp's settle bench runs the int network only. The integrator's
+       settle bench must run the doubling phases with the network cell's own
+       feedback factor.
+     - ``integrator:spec:settling`` on the pending list

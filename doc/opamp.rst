@@ -53,8 +53,9 @@ second-stage pfet source  xp2p, xp2n             10 um x 46   1.0
 nulling devices (native)  xrp, xrn               4 um x 2     0.5
 nulling resistors         xrzp, xrzn             res_high_po  2.1
 Miller capacitors         xccp, xccn             14.5 (MIM)   14.5
-sense resistors           xrsp, xrsn             xhigh_po     140
+sense resistors           xrsp, xrsn             xhigh_po     70
 sense capacitors          xcsp, xcsn             8.5 (MIM)    8.5
+CM feedforward capacitors xcfp, xcfn             4.3 (MIM)    4.3
 error pair, vcm side      xe1p, xe1n             8 um x 2     1.0
 error pair, sense side    xe2                    8 um x 4     1.0
 error-pair tail           xet                    3.8 um x 3   0.5
@@ -65,7 +66,8 @@ The Miller capacitors come to 0.43 pF (ngspice AC on the kit model at the typica
 corner, against 0.429 pF from 2 fF/um2 on the drawn size plus 0.15 um). The
 nulling resistors are 2.85 um wide, and each nulling branch (native device and
 resistor in series) comes to 600 to 830 ohm over the corners below. The sense
-resistors come to about 800 kohm and the sense capacitors to about 150 fF.
+resistors come to about 400 kohm, the sense capacitors to about 150 fF and the
+common-mode feedforward capacitors to about 40 fF.
 
 The pfet current sources are built from one unit (10 um by 1 um, 10 uA), so the
 tail carries 280 uA, the replica 20 uA and each second-stage branch 460 uA at the
@@ -276,7 +278,7 @@ drain voltage of the real loads. The loads ``xnf1`` and ``xnf2`` and the error-p
 tail ``xet`` take their gates from ``nr``. When the tail sags at ``sf_cold`` the loads
 sag with it, and the share left to the error pair stays close to 14 uA per side.
 
-The outputs are averaged by the two 800 kohm sense resistors (150 fF across each
+The outputs are averaged by the two 400 kohm sense resistors (150 fF across each
 keeps the sense node fast) onto ``cmo``. The error pair compares ``cmo`` with ``vcm``.
 Its ``vcm`` side is split into ``xe1p`` and ``xe1n``, whose drains sit on ``o1p`` and
 ``o1n``, and its ``cmo`` side ``xe2`` dumps into the diode ``xpd``, which holds its
@@ -289,39 +291,128 @@ the Miller capacitors, so one loop defines the common mode of both.
 The pfet-cascode bias ``vbpk`` is mirrored from ``vbnc`` and not from ``nr``, so that
 the second stage keeps its current when the input common mode moves.
 
+Common-mode loop compensation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The common-mode loop has a second path besides the error pair. The outputs return
+to the op-amp inputs through the integrator's capacitors, the tail node follows
+the inputs, and the current that charges the tail node's capacitance to the supply
+(the tail device's drains and the pair's sources) is taken from the pair. So when
+the outputs rise, ``o1`` falls, against the error pair's correction. This path grows
+with frequency, while the error pair's path falls with frequency behind the Miller
+capacitors. Together they behave like a right half-plane zero whose distance from
+the crossover is set by the tail capacitance, the network's feedback factor and
+Cc, and not by the error pair's gm. A smaller error pair therefore lowers the
+crossover and the zero together and buys almost nothing back.
+
+Three diagnostic runs on modified copies of the schematic of commit c0909f8 at
+``sf_cold`` (loop bench, int network) show the split. With the tail device's drain
+held at its DC voltage and its current copied into the tail node, the common-mode
+phase at 31.6 MHz rose by 4.4 deg at 1.5 V and by 8.6 deg at 1.425 V. At 1.425 V
+the tail device has only 0.13 V across it, so its output resistance falls and the
+same path already lowers the common-mode loop gain at 100 kHz, by 5 dB. This is
+why ``crossing_phase_margin_cm`` sat 5 to 6 deg below ``phase_margin_cm``. A 5
+kohm resistor degenerating the error pair halved the crossover (13 MHz against
+29.5 MHz) but gained only 0.7 deg, because the sense network's lag near 1 MHz then
+costs more.
+
+The cure feeds the sensed common mode forward into the first stage. ``xcfp`` and
+``xcfn`` (40 fF MIM each) connect ``cmo`` to ``bp`` and ``bn``, the sources of the
+first-stage nfet cascodes. When ``cmo`` rises, current flows into ``bp``, the
+cascode sinks that much less from ``o1``, and ``o1`` rises, which is the error
+pair's own sense. The capacitor's current grows with frequency like the tail
+path's and cancels part of it. For differential signals ``cmo`` stays at AC
+ground, so the capacitors only load ``bp`` and ``bn``, where the cascode's pole is
+far above the differential crossover.
+
+The capacitors also load ``cmo``. The sense capacitors then pass a smaller part of
+a fast output movement, so the common-mode crossover falls, and the lag of the
+sense network near 1 MHz deepens. The design review of this change (findings G1
+to G3) showed what that costs with 76 fF: a slower common-mode recovery, a longer
+tail after every common-mode disturbance, and a start-up after a 20 ns supply
+ramp that took over 1 us at ``sf_cold`` and 1.425 V. Two changes answer it. The
+sense resistors went from 140 um to 70 um (about 400 kohm each), which halves the
+time constant of the sense network's slow tail, and the feedforward capacitors
+went down to 40 fF. The shorter resistors load the outputs more and cost 1.0 to
+1.5 dB of loop gain on the schematic.
+
+The table gives the schematic figures with 70 um sense resistors for ideal
+capacitors of 38 fF and 50 fF, the drawn 40 fF MIM capacitors (commit 75050fd)
+and the drawn 76 fF ones (commit 24b68fd).
+The phase margins are the worst over the four networks at ``sf_cold``, the
+crossover and the least phase margin inside the band (where the loop gain is
+over 0 dB) are those of the int network at ``ss_hot`` and 1.425 V, the common-mode
+recovery is the time after a 0.4 V differential step until the output common
+mode stays within 1 mV, the start-up time is the time after a 20 ns supply ramp
+until both outputs stay within 10 mV of ``vcm`` (hold network, 1.425 V), and the
+last column is the ``cm_swing`` bench. The recovery and start-up figures come
+from two decks of our own that are not part of the sign-off.
+
+========== ====== ====== ========= ======= =========== =========== ========
+capacitor  CM PM  CM PM  CM        CM PM   CM recovery start-up    cm_swing
+           1.5 V  1.425  crossover in band ss_cold,    ss_cold,    fs_hot
+           (deg)  V      (MHz)     (deg)   fs_hot (ns) sf_cold (ns) (mV)
+========== ====== ====== ========= ======= =========== =========== ========
+none       79.9   74.5   25.0      79.5    15.3, 18.7  661, 671    -0.0016
+38 fF      84.3   78.8   20.4      74.0    19.5, 25.5  677, 697    -0.0030
+40 fF MIM  84.4   78.9   20.3      73.8    19.7, 25.7  678, 699    -0.0030
+50 fF      85.3   79.8   19.3      72.5    20.7, 27.1  685, 707    -0.0034
+76 fF MIM  86.9   81.4   17.2      69.6    22.7, 30.3  702, 728    -0.0043
+========== ====== ====== ========= ======= =========== =========== ========
+
+With the old 140 um sense resistors and no feedforward (commit c0909f8) the same
+decks gave a start-up time of 884 ns and 898 ns and a ``cm_swing`` of -0.0025 mV,
+and with 140 um resistors and 76 fF 978 ns, 1005 ns and -0.0188 mV. The
+``cm_swing`` bench reads the common mode 300 ns after its ramp ends, and with
+140 um resistors and 76 fF the slow tail was still 19 uV there. Run on to 3 us,
+the shift was 0.0002 mV with or without the capacitors (schematic, ``ss_hot``).
+
+We chose 40 fF because it brings ``phase_margin_cm`` and
+``crossing_phase_margin_cm`` back over their figures before the margin work with
+about 2 deg to spare on the schematic, while keeping most of the common-mode
+speed. Over the 15 corners and 16 combinations of the resistor and MIM corners on
+the schematic, the worst common-mode phase margin is 82.3 deg (``sf_cold``, both
+low) against 78.5 deg at commit c0909f8. In the same scan the differential phase
+margin moved by -0.06 to +0.01 deg, settling by -0.15 to +0.09 ns, and the loop
+gain fell by 0.97 to 1.49 dB, the cost of the shorter sense resistors. A larger
+sense capacitor, the review's other proposal, loads the outputs for differential
+signals. With ideal 75 fF capacitors, 140 um sense resistors and 10 um sense
+capacitors our schematic run lost 0.6 deg of differential phase margin and failed
+start-up at ``ss_cold`` with both passives high.
+
 Common-mode figures
 ~~~~~~~~~~~~~~~~~~~
 
-The output common mode below is the level at the end of the start-up bench (both
-outputs, mean over the last 200 ns), extracted, from ``signoff run
-signoff/opamp.toml`` on the design files of commit 1dc1bfb. The 1.425 V rows are
-that run's ``crossing_startup`` cases. The two outputs differ by up to 6 mV, a
-differential offset that the hold network stores during the ramp, and the
-start-up row holds each output to 10 mV.
+The output common mode below is the level at the end of the start-up bench (each
+output, midpoint of its highest and lowest value over the last 200 ns, which lie
+at most 6 uV apart), extracted, from ``signoff run signoff/opamp.toml --only spec``
+on commit 75050fd. The 1.425 V rows are that run's ``crossing_startup`` cases. The
+two outputs differ by up to 5.3 mV, a differential offset that the hold network
+stores during the ramp, and the start-up row holds each output to 10 mV.
 
 ========== ====== ============ ============ =======
 corner     vdd    outp - vcm   outn - vcm   started
            (V)    (mV)         (mV)
 ========== ====== ============ ============ =======
-tt_cold    1.5    -1.1         +0.2         1
-tt_room    1.5    -1.7         +0.3         1
-tt_hot     1.5    -1.7         +0.1         1
-ss_cold    1.5    -2.7         +3.0         1
-ss_room    1.5    -1.3         +0.8         1
-ss_hot     1.5    -1.8         +0.6         1
-ff_cold    1.5    -2.2         -0.6         1
-ff_room    1.5    -2.2         -0.7         1
-ff_hot     1.5    -2.0         -0.7         1
-sf_cold    1.5    -0.1         +1.1         1
-sf_room    1.5    -0.7         +1.7         1
-sf_hot     1.5    -0.4         +1.6         1
-fs_cold    1.5    -3.9         -1.6         1
-fs_room    1.5    -4.1         -2.0         1
-fs_hot     1.5    -4.2         -2.7         1
-ss_cold    1.425  -1.3         +4.3         1
-sf_cold    1.425  +0.5         +2.3         1
-ff_hot     1.425  -1.1         +0.4         1
-fs_hot     1.425  -3.2         -1.5         1
+tt_cold    1.5    -1.5         -0.1         1
+tt_room    1.5    -1.9         +0.1         1
+tt_hot     1.5    -1.9         -0.1         1
+ss_cold    1.5    -3.0         +2.3         1
+ss_room    1.5    -1.7         +0.5         1
+ss_hot     1.5    -2.1         +0.3         1
+ff_cold    1.5    -2.4         -0.8         1
+ff_room    1.5    -2.3         -0.8         1
+ff_hot     1.5    -2.0         -0.8         1
+sf_cold    1.5    -0.8         +0.6         1
+sf_room    1.5    -1.1         +1.2         1
+sf_hot     1.5    -0.7         +1.3         1
+fs_cold    1.5    -3.9         -2.1         1
+fs_room    1.5    -4.2         -2.2         1
+fs_hot     1.5    -4.3         -2.7         1
+ss_cold    1.425  -1.5         +3.3         1
+sf_cold    1.425  -0.3         +1.6         1
+ff_hot     1.425  -1.2         +0.3         1
+fs_hot     1.425  -3.3         -1.5         1
 ========== ====== ============ ============ =======
 
 Earlier attempts
@@ -398,22 +489,31 @@ The start-up, loop and settle benches run at 1.425 V at ``ss_cold``, ``sf_cold``
 ``signoff/opamp.toml``. ``sf_cold`` had no working point at 1.425 V before the
 replica bias and now starts up like the other corners.
 
-The figures are the worst over the four networks, extracted, from the same
-sign-off run (design files of commit 1dc1bfb), except settling, which comes from
-``signoff sim signoff/opamp.toml settle --at vdd=1.425`` on the same extraction.
+The figures are the worst over the four networks, extracted, from the sign-off
+run of commit 75050fd named above.
 
 ========== ========= ========= ========= ========= ======= =======
 corner     loop gain PM        PM, CM    settling  supply  started
            (dB)      (deg)     (deg)     (ns)      (mA)
 ========== ========= ========= ========= ========= ======= =======
-ss_cold    83.9      72.6      78.0      5.78      1.112   1
-sf_cold    82.3      72.1      74.1      5.99      1.073   1
-ff_hot     70.8      72.6      85.0      7.23      1.227   1
-fs_hot     64.8      75.1      85.0      6.08      1.251   1
+ss_cold    80.8      72.6      81.4      5.72      1.112   1
+sf_cold    79.7      72.0      77.5      5.94      1.073   1
+ff_hot     69.5      72.5      88.9      7.14      1.227   1
+fs_hot     63.7      75.1      88.6      6.25      1.251   1
 ========== ========= ========= ========= ========= ======= =======
 
 The loop gain at ``fs_hot`` and 1.425 V was 58.6 dB before the pfet cascodes grew
-and is now 64.8 dB, 4.8 dB over the row.
+and is now 63.7 dB, 3.7 dB over the row.
+
+``crossing_startup_fast_ramp`` runs the same start-up bench at the four extremes
+with a 20 ns supply ramp and the run cut to 1.02 us, so both outputs must stay
+within 10 mV of ``vcm`` from 0.8 us to 1 us after the ramp. It came from the
+design review of the common-mode feedforward (finding G3). All four corners pass
+(``signoff sim signoff/opamp.toml startup --at vdd=1.425 --at tramp=20n --at
+tend=1.02u`` on commit 75050fd), and ``ss_cold`` is the closest. There ``outn``
+is 9.6 mV over ``vcm`` when the window opens, and our own start-up deck on the
+same extracted netlist puts the outputs inside the band for good 810 ns after
+the ramp starts (785 ns at ``sf_cold``), 10 ns before the window opens.
 
 Passive corners
 ---------------
@@ -424,38 +524,42 @@ each at their low and high corner against ``ss_cold`` and ``ff_hot``, and with
 both low at ``sf_cold`` and both high at ``fs_hot``, the two combinations that
 came out worst on the schematic. In the names below ``rlo`` and ``rhi`` are the
 resistor corner and ``clo`` and ``chi`` the capacitor corner. The figures are
-extracted, from the same sign-off run as above, and every row holds at every one
-of these corners. Settling is the worse of the two step signs and the phase
-margins the worst over the four networks.
+extracted, from ``signoff sim`` runs of the loop, settle and start-up benches on
+commit 75050fd with a copy of ``signoff/opamp.toml`` that adds the seven corners
+which the sign-off leaves out. The other three gave the same figures in the
+sign-off run above. Every row holds at every one of these corners. Settling is
+the worse of the two step signs and the phase margins the worst over the four
+networks.
 
 ================= ========= ========= ========= ========= =======
 corner            loop gain PM        PM, CM    settling  started
                   (dB)      (deg)     (deg)     (ns)
 ================= ========= ========= ========= ========= =======
-ss_cold_rlo_clo   85.0      66.7      80.1      6.76      1
-ss_cold_rlo_chi   85.0      74.4      82.9      5.00      1
-ss_cold_rhi_clo   85.8      68.3      80.9      5.05      1
-ss_cold_rhi_chi   85.8      76.2      83.7      5.98      1
-ff_hot_rlo_clo    73.1      67.7      83.6      7.86      1
-ff_hot_rlo_chi    73.1      74.8      85.8      6.71      1
-ff_hot_rhi_clo    73.6      69.1      84.4      6.35      1
-ff_hot_rhi_chi    73.6      76.4      86.6      8.02      1
-sf_cold_rlo_clo   84.0      66.0      78.1      6.96      1
-fs_hot_rhi_chi    68.3      78.5      86.5      9.79      1
+ss_cold_rlo_clo   81.6      66.7      83.6      6.76      1
+ss_cold_rlo_chi   81.6      74.4      86.2      4.84      1
+ss_cold_rhi_clo   83.5      68.3      84.7      5.04      1
+ss_cold_rhi_chi   83.5      76.2      87.2      6.00      1
+ff_hot_rlo_clo    71.2      67.7      87.5      7.87      1
+ff_hot_rlo_chi    71.2      74.8      89.4      6.75      1
+ff_hot_rhi_clo    72.2      69.0      88.6      6.31      1
+ff_hot_rhi_chi    72.2      76.4      90.4      8.07      1
+sf_cold_rlo_clo   80.5      66.0      81.7      6.96      1
+fs_hot_rhi_chi    67.0      78.5      90.2      9.74      1
 ================= ========= ========= ========= ========= =======
 
 The capacitor corner moves the phase margin by about 8 deg, because Cc moves
 while the bench network stays at its sized values, and the resistor corner by
-about 2 deg. Settling at ``fs_hot`` with both high is the closest case, 9.79 ns
+about 2 deg. Settling at ``fs_hot`` with both high is the closest case, 9.74 ns
 against the 10 ns row, because the larger Cc and the larger nulling resistor
 both slow the loop there. On the schematic, scaling the bench network with the
 capacitor corner as well took that case to 6.8 ns, so the benches as they stand
-are the harder case. On the schematic, ``ss_hot`` with both low, which the first
-review pointed to, gave 65.3 deg and 7.90 ns, inside the figures above.
+are the harder case (commit 1dc1bfb). On the schematic of commit 75050fd,
+``ss_hot`` with both low, which the first review pointed to, gave 65.2 deg and
+7.88 ns, inside the figures above.
 
 ``signoff/opamp.toml`` keeps the three closest cases in every sign-off: both low
 at ``sf_cold`` and at ``ff_hot``, and both high at ``fs_hot``. The other seven ran
-once, in the run above, because each corner adds about two minutes to CI and the
+once, in the runs above, because each corner adds about two minutes to CI and the
 fault runs repeat the loop bench at every corner.
 
 Faults
@@ -480,7 +584,8 @@ cell. From the bottom, the rows hold the pfet sources with the tail, the bias
 pfets and the replica pair (two rows), the pfet cascodes, the pfet cascodes'
 last third beside the input pair, the Miller capacitors with the nulling
 branches and the nfet cascodes, the nfet sources and loads with the error pair's
-``vcm`` halves, and last the sense network with ``xe2`` and its tail. The cell is 123.4 um by 154.2 um.
+``vcm`` halves, and last the sense network with the feedforward capacitors,
+``xe2`` and its tail. The cell is 123.4 um by 155.0 um.
 
 The input pair is one diffusion. A dummy finger sits at each end, then groups of
 six fingers in the order xp1, xp2, xp2, xp1. Every group begins and ends on a
@@ -499,52 +604,41 @@ and 26.6 fF, 8.3 % apart.
 Sign-off results
 ----------------
 
-These are the extracted figures of ``signoff run signoff/opamp.toml`` on the
-design files of commit 1dc1bfb over the 15 corners of the specification and the
-1.425 V crossings, beside those of commit 829babe (the cell before this work) and
-of the first cell (commit b3fffdb). The crossing settling comes from the
-``signoff sim`` run named above. The passive corners are in their own section.
+These are the extracted figures of ``signoff run signoff/opamp.toml --only spec``
+on commit 75050fd over the 15 corners of the specification and the 1.425 V
+crossings, beside those of commit 1dc1bfb (the margin work before the common-mode
+feedforward), commit 829babe (the cell before the margin work) and the first cell
+(commit b3fffdb). ``crossing_startup_fast_ramp`` was added after that run, and its
+figure comes from the ``signoff sim`` run named in the low-supply crossings. The
+passive corners are in their own section.
 
-============================== ========= ============= ============= ============ =========
-row                            limit     worst         829babe       first cell   margin
-============================== ========= ============= ============= ============ =========
-loop gain                      >= 60 dB  68.1 fs_hot   61.9 fs_hot   61.1 fs_hot  8.1 dB
-phase margin                   >= 60 deg 70.9 sf_cold  69.7 sf_cold  69.6 sf_cold 10.9 deg
-common-mode phase margin       >= 60 deg 80.3 sf_cold  82.2 sf_cold  62.5 sf_cold 20.3 deg
-settling, 0.4 V to 0.1 %       <= 10 ns  6.77 sf_hot   9.41 fs_hot   9.42 fs_hot  3.23 ns
-supply current                 <= 2.0 mA 1.258 fs_hot  1.277 fs_hot  1.28 fs_hot  0.742 mA
-start-up (1 or 0)              >= 1      1             1             0            met
-cm_swing (own row)             10 mV     0.012 fs_hot  0.016 fs_hot  0.015 sf_hot 9.99 mV
-crossing_startup               >= 1      1             1             none         met
-crossing_loop_gain             >= 60 dB  64.8 fs_hot   58.6 fs_hot   none         4.8 dB
-crossing_settling              <= 10 ns  7.23 ff_hot   not run       none         2.77 ns
-crossing_phase_margin          >= 60 deg 72.1 sf_cold  71.2 sf_cold  none         12.1 deg
-crossing_phase_margin_cm       >= 60 deg 74.1 sf_cold  76.3 sf_cold  none         14.1 deg
-area (stretch)                 none      19109 um2     17113 um2     14284 um2    measured
-============================== ========= ============= ============= ============ =========
+============================== ========= ============= ============= ============= ============ =========
+row                            limit     worst         1dc1bfb       829babe       first cell   margin
+============================== ========= ============= ============= ============= ============ =========
+loop gain                      >= 60 dB  66.7 fs_hot   68.1 fs_hot   61.9 fs_hot   61.1 fs_hot  6.7 dB
+phase margin                   >= 60 deg 70.9 sf_hot   70.9 sf_cold  69.7 sf_cold  69.6 sf_cold 10.9 deg
+common-mode phase margin       >= 60 deg 83.9 sf_cold  80.3 sf_cold  82.2 sf_cold  62.5 sf_cold 23.9 deg
+settling, 0.4 V to 0.1 %       <= 10 ns  6.76 fs_hot   6.77 sf_hot   9.41 fs_hot   9.42 fs_hot  3.24 ns
+supply current                 <= 2.0 mA 1.258 fs_hot  1.258 fs_hot  1.277 fs_hot  1.28 fs_hot  0.742 mA
+start-up (1 or 0)              >= 1      1             1             1             0            met
+cm_swing (own row)             10 mV     0.014 fs_hot  0.012 fs_hot  0.016 fs_hot  0.015 sf_hot 9.99 mV
+crossing_startup               >= 1      1             1             1             none         met
+crossing_startup_fast_ramp     >= 1      1             none          none          none         met
+crossing_loop_gain             >= 60 dB  63.7 fs_hot   64.8 fs_hot   58.6 fs_hot   none         3.7 dB
+crossing_settling              <= 10 ns  7.14 ff_hot   7.23 ff_hot   not run       none         2.86 ns
+crossing_phase_margin          >= 60 deg 72.0 sf_cold  72.1 sf_cold  71.2 sf_cold  none         12.0 deg
+crossing_phase_margin_cm       >= 60 deg 77.5 sf_cold  74.1 sf_cold  76.3 sf_cold  none         17.5 deg
+area (stretch)                 none      19199 um2     19109 um2     17113 um2     14284 um2    measured
+============================== ========= ============= ============= ============= ============ =========
 
-Loop gain and settling now have the margins we aimed at, 3 dB and 1 ns, at every
-corner of the specification and at the crossings. Over the passive corners the
-closest cases are 9.79 ns of settling at ``fs_hot`` with both high and 66.0 deg of
-phase margin at ``sf_cold`` with both low.
-
-The common-mode phase margin is the one row that came out lower than before, by
-1.9 deg at ``sf_cold`` and 2.2 deg at the ``sf_cold`` crossing. The common-mode
-crossover doubled (26.6 MHz against 12.6 MHz at ``sf_cold``, from a copy of the
-loop bench that also prints the crossover, on the two extracted netlists). The
-second reviewer's reading, which fits, is that the smaller error pair no longer
-loads ``cmo``, so the sense capacitors pass more of the output's movement at high
-frequency. The smaller Cc adds to it. We did not separate the two. On the schematic the margin went up
-instead (80.5 deg against 79.6 deg at ``sf_cold``). The old layout's extraction
-had added 2.6 deg to it, 1.4 deg from the extracted device geometry and 1.2 deg
-from wiring, while the new one takes 0.2 deg away. We tried a capacitor from
-``cmo`` to ground (100 to 500 fF), sense capacitors of 5 to 11 um, error pairs of
-8 um by 1.5 um, 10 um by 1.25 um and 12 um by 1.5 um, and a smaller error-pair
-tail with wider loads. None gained more than 0.9 deg on the schematic without
-losing start-up or the output common mode, and the old 16 um by 2 um pair gave
-less. A 15 um Cc gained about 1 deg, but its settling at ``fs_hot`` with both
-passives high was already 9.58 ns on the schematic, and extraction has added
-about 1.4 ns there. The row keeps 20 deg of margin.
+Every row is at least as good as at commit 829babe, where the margin work began.
+Against commit 1dc1bfb the common-mode phase margins are 3.6 and 3.4 deg higher,
+and the loop gain is 1.4 dB lower at ``fs_hot`` and 1.1 dB lower at its 1.425 V
+crossing, which is the cost of the 70 um sense resistors. Loop gain and settling
+keep the margins we aimed at, 3 dB and 1 ns, at every corner of the
+specification and at the crossings. Over the passive corners the closest cases
+are 9.74 ns of settling at ``fs_hot`` with both high and 66.0 deg of phase margin
+at ``sf_cold`` with both low.
 
 Wire resistance
 ---------------
