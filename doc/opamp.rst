@@ -343,8 +343,9 @@ The phase margins are the worst over the four networks at ``sf_cold``, the
 crossover and the least phase margin inside the band (where the loop gain is
 over 0 dB) are those of the int network at ``ss_hot`` and 1.425 V, the common-mode
 recovery is the time after a 0.4 V differential step until the output common
-mode stays within 1 mV, the start-up time is the time after a 20 ns supply ramp
-until both outputs stay within 10 mV of ``vcm`` (hold network, 1.425 V), and the
+mode stays within 1 mV, the start-up time is the time from the start of a 20 ns
+supply ramp until both outputs stay within 10 mV of ``vcm`` (hold network,
+1.425 V), and the
 last column is the ``cm_swing`` bench. The recovery and start-up figures come
 from two decks of our own that are not part of the sign-off.
 
@@ -359,6 +360,15 @@ none       79.9   74.5   25.0      79.5    15.3, 18.7  661, 671    -0.0016
 50 fF      85.3   79.8   19.3      72.5    20.7, 27.1  685, 707    -0.0034
 76 fF MIM  86.9   81.4   17.2      69.6    22.7, 30.3  702, 728    -0.0043
 ========== ====== ====== ========= ======= =========== =========== ========
+
+Two cross-checks put these figures in scale. Our hand calculation of the
+crossover without the capacitors, from the ``sf_cold`` operating point of the
+error pair (0.24 mS from ``cmo`` to the two ``o1`` nodes together, so 0.12 mS into
+each), a sense-network gain of 0.63 (300 fF of sense capacitance against 154 fF
+of ``xe2`` gate and about 20 fF of wiring) and Cc of 0.43 pF, gives 28 MHz against
+29.5 MHz in the simulated loop (commit c0909f8, ``sf_cold``, 1.5 V, int
+network). The start-up deck and the sign-off start-up bench agree on the
+extracted netlist at ``ss_cold`` and 1.425 V (low-supply crossings below).
 
 With the old 140 um sense resistors and no feedforward (commit c0909f8) the same
 decks gave a start-up time of 884 ns and 898 ns and a ``cm_swing`` of -0.0025 mV,
@@ -631,7 +641,8 @@ crossing_phase_margin_cm       >= 60 deg 77.5 sf_cold  74.1 sf_cold  76.3 sf_col
 area (stretch)                 none      19199 um2     19109 um2     17113 um2     14284 um2    measured
 ============================== ========= ============= ============= ============= ============ =========
 
-Every row is at least as good as at commit 829babe, where the margin work began.
+Every row with a limit is at least as good as at commit 829babe, where the margin
+work began.
 Against commit 1dc1bfb the common-mode phase margins are 3.6 and 3.4 deg higher,
 and the loop gain is 1.4 dB lower at ``fs_hot`` and 1.1 dB lower at its 1.425 V
 crossing, which is the cost of the 70 um sense resistors. Loop gain and settling
@@ -673,7 +684,9 @@ with it would not fit in CI's hour, so ``signoff/opamp.toml`` keeps
 capacitance-only extraction (``study:opamp_rc`` on the pending list).
 The settle bench at ``fs_hot`` on the "rc" netlist had not finished after the
 30 minutes that ``signoff sim`` allows a run, so there is no "rc" settling
-figure.
+figure. The "rc" runs were not repeated after the common-mode feedforward
+and the shorter sense resistors.
+
 Reproducing the numbers
 -----------------------
 
