@@ -514,8 +514,9 @@ own schematic runs (``doc/opamp.rst`` gives the decks), not the reviewer's.
        and sf, -20 C, 1.425 V it no longer ended within 1 us (1018 and 1049 ns).
      - medium
      - The 70 um sense resistors make start-up faster than before: in our hold
-       bench the outputs stay within 10 mV from 678 ns (``ss_cold``) and 699 ns
-       (``sf_cold``) after the ramp, against 884 and 898 ns at commit c0909f8.
+       bench on the schematic the outputs stay within 10 mV from 678 ns
+       (``ss_cold``) and 699 ns (``sf_cold``) after the ramp starts, against 884
+       and 898 ns at commit c0909f8.
        A new row runs the start-up bench with a 20 ns ramp at the four 1.425 V
        extremes and wants the band from 0.8 us to 1 us after the ramp.
      - ``crossing_startup_fast_ramp`` row
