@@ -3,11 +3,12 @@
 
 .param vcm=0.75 vcmi=0.45 ibias=10u rdc=1e12
 .param swing=0.4 tolerance=1e-3
-.param tstep=2n trise=20p twindow=40n
-.csparam tstep={tstep} twindow={twindow} tolerance={tolerance}
+.param tstep=2n trise=20p twindow=16n tlong=2u
+.csparam tstep={tstep} twindow={twindow} tolerance={tolerance} tlong={tlong}
 
 * far-plate step of the input array that moves each output by swing/2
 .param drive={swing/2*(cia+cib+cd)/(4*cs)}
+.csparam drive={drive} trise={trise}
 
 .subckt int_network out g far vcm vcmi
 cf out x {cia+cib+cd}
@@ -22,50 +23,47 @@ rg g vcmi {rdc}
 vcm vcm 0 {vcm}
 vcmi vcmi 0 {vcmi}
 
-* rising step on outp (up) and on outn (down), one op-amp each
-vdd_up vdd_up 0 {vdd}
-ibias_up ibias_up 0 {ibias}
-xamp_up vdd_up 0 inp_up inn_up outp_up outn_up outp_up outn_up vcm ibias_up opamp
-xnet_p_up outp_up inn_up farp_up vcm vcmi int_network
-xnet_n_up outn_up inp_up farn_up vcm vcmi int_network
-vfarp_up farp_up vcm pulse(0 {-drive} {tstep} {trise} {trise} 1 2)
-vfarn_up farn_up vcm pulse(0 {drive} {tstep} {trise} {trise} 1 2)
-
-vdd_down vdd_down 0 {vdd}
-ibias_down ibias_down 0 {ibias}
-xamp_down vdd_down 0 inp_down inn_down outp_down outn_down outp_down outn_down vcm ibias_down opamp
-xnet_p_down outp_down inn_down farp_down vcm vcmi int_network
-xnet_n_down outn_down inp_down farn_down vcm vcmi int_network
-vfarp_down farp_down vcm pulse(0 {drive} {tstep} {trise} {trise} 1 2)
-vfarn_down farn_down vcm pulse(0 {-drive} {tstep} {trise} {trise} 1 2)
+* One op-amp takes the rising and then the falling step on outp, because
+* ngspice parses a deck with two extracted op-amps about three times slower.
+vdd vdd 0 {vdd}
+ibias ibias 0 {ibias}
+xamp vdd 0 inp inn outp outn outp outn vcm ibias opamp
+xnet_p outp inn farp vcm vcmi int_network
+xnet_n outn inp farn vcm vcmi int_network
+vfarp farp vcm pulse(0 {-drive} {tstep} {trise} {trise} 1 2)
+vfarn farn vcm pulse(0 {drive} {tstep} {trise} {trise} 1 2)
 
 .control
-* final values from a long run
-tran 1n 2u 0 1n
-foreach sign up down
-  let out = v(outp_$sign) - v(outn_$sign)
-  meas tran start_$sign find out at=1.5n
-  meas tran final_$sign avg out from=1.9u to=2u
-end
-set long = $curplot
-
-* settling window at a fixed 10 ps step
 let stop = tstep + twindow
-tran 10p $&stop 0 10p
-foreach sign up down
-  let out = v(outp_$sign) - v(outn_$sign)
-  let final = {$long}.final_$sign
-  let start = {$long}.start_$sign
-  let band = tolerance*abs(final - start)
+foreach sign 1 -1
+  let up = $sign*drive
+  let down = -up
+  alter @vfarp[pulse] = [ 0 $&down $&tstep $&trise $&trise 1 2 ]
+  alter @vfarn[pulse] = [ 0 $&up $&tstep $&trise $&trise 1 2 ]
+
+  * The final value comes from a long run with a coarse step, which lands within
+  * a few microvolts of a 1 ns step and takes a tenth of the time.
+  tran 5n $&tlong 0 5n
+  let out = v(outp) - v(outn)
+  let from = tlong - 100n
+  meas tran start find out at=1.5n
+  meas tran final avg out from=$&from to=$&tlong
+  set long = $curplot
+
+  * settling window at a fixed 10 ps step
+  tran 10p $&stop 0 10p
+  let out = v(outp) - v(outn)
+  let final = {$long}.final
+  let band = tolerance*abs(final - {$long}.start)
   let outside = abs(out - final) - band
   let count = length(outside)
   if outside[count - 1] gt 0
     * a step still outside the band at the end reports the whole window
     let settling_ns = twindow*1e9
-    echo settling window ended outside the band for the $sign step
+    echo settling window ended outside the band for the step of sign $sign
   else
-    meas tran leave_$sign when outside=0 cross=last
-    let settling_ns = (leave_$sign - tstep)*1e9
+    meas tran leave when outside=0 cross=last
+    let settling_ns = (leave - tstep)*1e9
   end
   print settling_ns
 end

@@ -28,6 +28,12 @@ def network_values():
     return values
 
 
+def settle_window_ns():
+    found = re.search(r"(?m)^\.param .*\btwindow=(\d+(?:\.\d+)?)n\b", (ROOT / "benches" / "opamp_settle.sp").read_text())
+    assert found, "benches/opamp_settle.sp sets no twindow in ns"
+    return float(found.group(1))
+
+
 def simulate(tmp_path, bench, params=""):
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(f"* {bench} bench on the behavioural op-amp\n.param vdd=1.5\n"
@@ -139,7 +145,7 @@ def settling_ns(values, sign, tstep=2e-9, trise=20e-12):
     state = advance(np.zeros(5), trise, True)
     times, outputs = [tstep + trise], [2 * state[2]]
     propagate = linalg.expm(system * step)
-    while times[-1] < tstep + 40e-9:
+    while times[-1] < tstep + settle_window_ns() * 1e-9:
         state = propagate @ state
         times.append(times[-1] + step)
         outputs.append(2 * state[2])
@@ -158,7 +164,7 @@ def test_settle_bench_matches_linear_response(tmp_path):
 
 def test_settle_bench_reports_the_window_when_unsettled(tmp_path):
     printed = simulate(tmp_path, "settle", ".param model_f1=2k")
-    assert printed["settling_ns"] == [40.0, 40.0]
+    assert printed["settling_ns"] == [settle_window_ns()] * 2
 
 
 @pytest.mark.parametrize("offset, started", [(9.9e-3, 1.0), (10.2e-3, 0.0), (-9.9e-3, 1.0), (-10.2e-3, 0.0)])
