@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout venv test
+.PHONY: all netlist layout venv test signoff-release release
 
 all: netlist layout
 
@@ -32,3 +32,10 @@ test: venv
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests, which counts as a failure" >&2; fi; \
 	exit $$status
 	signoff run signoff/opamp.toml
+
+# every corner of the specification; a release cut leaves nothing open
+signoff-release: all
+	signoff run signoff/opamp.toml -D form=release
+
+release: all
+	signoff run signoff/opamp.toml -D form=release --release

@@ -9,11 +9,23 @@ Two commands cover the normal work:
 | command | result |
 |---|---|
 | `make` | writes the netlists from the sizes and draws the layouts into `build/` |
-| `make test` | runs pytest, then `signoff run signoff/opamp.toml` |
+| `make test` | runs pytest, then `signoff run signoff/opamp.toml` in the CI form |
 
-`make netlist`, `make layout` and `make venv` run the parts on their own. Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'`. `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and runs `make` and `make test`.
+`make netlist`, `make layout` and `make venv` run the parts on their own, and `make signoff-release` and `make release` run the release form (below). Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'`. `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and runs `make` and `make test`.
 
 `signoff` is the sign-off tool of the machine. It is installed there and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits 0 when everything that fails is listed in `signoff/pending`. `make test` then passes although the block is still open.
+
+## Sign-off forms
+
+Every configuration in `signoff/` runs in two forms, chosen by the variable `form`. The corners of each form are locked (`NAME.ci.limits.toml`, `NAME.release.limits.toml`), and the project's own corners and rows for each form are in `NAME.ci.own.toml` and `NAME.release.own.toml`. Each form writes its own report folder, `build/signoff/NAME-ci/` or `build/signoff/NAME-release/`.
+
+| form | command | what it runs |
+|---|---|---|
+| CI (default) | `signoff run signoff/opamp.toml` | tt_room, ss_cold, ff_hot, sf_cold and fs_hot, the passive corners and low-supply crossings that hold a row's worst figure or that a fault needs |
+| release | `make signoff-release` (`signoff run signoff/opamp.toml -D form=release`) | all 15 corners, three passive corners and every low-supply crossing at the four extremes |
+| release cut | `make release` (the same with `--release`) | the release form, where nothing may stay open |
+
+A row that fails only in the release form is listed in `signoff/pending` as `opamp-release:spec:ROW`. `doc/budget.rst` gives the CI time budget and what each form costs.
 
 ## Netlist generator
 
