@@ -554,3 +554,73 @@ own schematic runs (``doc/opamp.rst`` gives the decks), not the reviewer's.
        settle bench must run the doubling phases with the network cell's own
        feedback factor.
      - ``integrator:spec:settling`` on the pending list
+
+Review of the sign-off forms
+----------------------------
+
+The plan was changed so that every configuration runs in a short CI form and a
+release form at every corner, and so that the op-amp's common-mode feedback must
+hold under mismatch with rows of its own. One reviewer who had no part in the
+change got the requirements, the plan, the locked files, the two work items and
+the op-amp's last sign-off table, and hunted failures at limits, errors, mode
+changes and budgets. Rows C1 to C5 are its findings, worked by reading and
+arithmetic on the measured run costs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - At the measured run costs (loop 80 s, settle 70 s, start-up 10 s) the CI
+       form's cases, the mismatch samples and ``miller_shrink`` came to about 23
+       minutes on two cores against the op-amp's 12-minute share.
+     - high
+     - The loop bench holds one op-amp and searches its crossings on whole
+       vectors, and the settle bench takes both steps on one op-amp with a
+       shorter window and a coarser long run (``doc/opamp.rst``, bench length).
+       A loop run now costs about 15 s and a settle run about 20 s.
+     - the CI time pinned to two cores, in ``doc/budget.rst`` and in every
+       closing note
+   * - C2
+     - A doubling cycle settles at a lower feedback factor, and the
+       ``double_error`` row runs with mismatch at ``tt_room`` only in CI, so a
+       design near its limit there passes CI and fails at ``fs_hot``.
+     - high
+     - The integrator's mismatch bench also runs without mismatch at every
+       corner of both forms as rows of our own.
+     - the integrator's ``offset_nominal``, ``double_error_nominal`` and
+       ``halve_error_nominal`` rows, not built yet
+   * - C3
+     - The locked pending list had no room for the op-amp's mismatch rows, a
+       miss seen only in the release form had no key, and both forms wrote the
+       same report folder.
+     - medium
+     - The lock allows ``opamp:spec:mismatch_*``. Each configuration is named
+       ``NAME-$form``, so each form has its own report folder and a
+       release-only miss is listed as ``NAME-release:spec:ROW``.
+     - ``signoff run`` in both forms (the lock check passes, and the reports
+       land in ``build/signoff/opamp-ci/`` and ``opamp-release/``)
+   * - C4
+     - Mismatch rows that asked for the start-up band in every sample would
+       fail a design that meets 20 mV at 3 sigma, and a bare operating point
+       finds rails that a ramp does not.
+     - medium
+     - The op-amp's mismatch rows read a ramped start-up, with a window of
+       their own and a row for the share of the correction range used.
+     - the op-amp's mismatch rows, not built yet (``misses:opamp_cm_mismatch``)
+   * - C5
+     - ``miller_shrink`` was caught at ``fs_hot`` by only 0.4 deg, and its clear
+       catch at ``ss_hot`` is a release corner. Cases moved to the release form
+       would have vanished.
+     - medium
+     - The faults group was run in the CI form before the split landed. The CI
+       form keeps ``fs_hot`` with both passives high, where the fault gives
+       52.05 deg, 7.9 deg under the row. Each form includes its own file of
+       project corners and rows, and the release form runs every case of
+       commit d860203.
+     - the ``faults`` check in CI, and the fault table in ``doc/opamp.rst``

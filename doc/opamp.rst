@@ -495,12 +495,15 @@ Low-supply crossings
 
 The start-up, loop and settle benches run at 1.425 V at ``ss_cold``, ``sf_cold``,
 ``ff_hot`` and ``fs_hot`` as the rows ``crossing_startup``, ``crossing_loop_gain``,
-``crossing_settling``, ``crossing_phase_margin`` and ``crossing_phase_margin_cm`` of
-``signoff/opamp.toml``. ``sf_cold`` had no working point at 1.425 V before the
-replica bias and now starts up like the other corners.
+``crossing_settling``, ``crossing_phase_margin`` and ``crossing_phase_margin_cm``.
+The release form runs each row at all four corners
+(``signoff/opamp.release.own.toml``). The CI form runs each at the corner that
+comes out worst in the table below (``signoff/opamp.ci.own.toml``), and the
+start-up row at ``ss_cold`` and ``sf_cold``. ``sf_cold`` had no working point at
+1.425 V before the replica bias and now starts up like the other corners.
 
-The figures are the worst over the four networks, extracted, from the sign-off
-run of commit 75050fd named above.
+The figures are the worst over the four networks, extracted, from the release
+form's run on commit 66696b0 (``make signoff-release``).
 
 ========== ========= ========= ========= ========= ======= =======
 corner     loop gain PM        PM, CM    settling  supply  started
@@ -514,6 +517,25 @@ fs_hot     63.7      75.1      88.6      6.25      1.251   1
 
 The loop gain at ``fs_hot`` and 1.425 V was 58.6 dB before the pfet cascodes grew
 and is now 63.7 dB, 3.7 dB over the row.
+
+With the supply at 1.425 V and the resistors and MIM capacitors at their corners
+as well, settling is slowest at ``fs_hot`` with both high, 10.07 ns against the
+10 ns row. The row ``crossing_settling_passive`` holds this case. It is not met
+and stands on the pending list. The bench network keeps its sized values while
+the MIM corner moves Cc, which makes the bench harder than the integrator, whose
+network capacitors move with the same corner (see the passive corners below).
+The loop figures of the same three cases come from ``signoff sim
+signoff/opamp.toml -D form=release loop settle startup --at vdd=1.425`` on commit
+88577c0, and the settling figures from the release form's run.
+
+================= ========= ========= ========= ========= =======
+corner at 1.425 V loop gain PM        PM, CM    settling  started
+                  (dB)      (deg)     (deg)     (ns)
+================= ========= ========= ========= ========= =======
+ff_hot_rlo_clo    69.1      68.0      87.1      8.80      1
+sf_cold_rlo_clo   78.9      67.3      74.4      6.99      1
+fs_hot_rhi_chi    64.0      78.8      89.9      10.07     1
+================= ========= ========= ========= ========= =======
 
 ``crossing_startup_fast_ramp`` runs the same start-up bench at the four extremes
 with a 20 ns supply ramp and the run cut to 1.02 us, so both outputs must stay
@@ -567,10 +589,11 @@ are the harder case (commit 1dc1bfb). On the schematic of commit 75050fd,
 ``ss_hot`` with both low, which the first review pointed to, gave 65.2 deg and
 7.88 ns, inside the figures above.
 
-``signoff/opamp.toml`` keeps the three closest cases in every sign-off: both low
-at ``sf_cold`` and at ``ff_hot``, and both high at ``fs_hot``. The other seven ran
-once, in the runs above, because each corner adds about two minutes to CI and the
-fault runs repeat the loop bench at every corner.
+The release form keeps the three closest cases: both low at ``sf_cold`` and at
+``ff_hot``, and both high at ``fs_hot``. The CI form keeps the two that hold a
+row's worst figure, both low at ``sf_cold`` (phase margin) and both high at
+``fs_hot`` (settling, and the catch of ``miller_shrink``). The other seven ran
+once, in the runs above.
 
 Faults
 ------
@@ -582,6 +605,31 @@ was simulated with the loop bench at the 15 corners, and the phase margin fell t
 40.0 deg at ``ss_hot`` and to 45 to 51 deg at ``ss_room`` and ``fs_room``. The
 larger branch puts a pole 1/(Rz C1) near the crossover. ``pair_drain_short`` adds
 a metal bar between o1p and o1n in the layout generator. LVS must fail.
+
+Both faults run in each form. The table gives the extracted phase margin under
+``miller_shrink`` (the worst of the four networks, which is the hold network
+wherever the fault is caught) at every corner of the CI form, from the CI form's
+run on commit 88577c0, and the three lowest corners that only the release form
+runs, from its run on commit 66696b0. The CI form catches the fault at
+``fs_hot`` with both passives high, 7.9 deg under the row, so that corner stays
+in the CI form. At ``fs_hot`` alone the margin is only 0.4 deg under the row.
+``pair_drain_short`` fails LVS in both forms (15 nfet_01v8_lvt in the layout
+against 16 in the schematic, and o1p and o1n merged).
+
+================= ====== =========
+corner            form   PM (deg)
+================= ====== =========
+fs_hot_rhi_chi    CI     52.05
+fs_hot            CI     59.63
+ss_cold           CI     64.89
+sf_cold_rlo_clo   CI     76.35
+sf_cold           CI     82.02
+tt_room           CI     85.18
+ff_hot            CI     85.21
+ss_hot            release 41.77
+ss_room           release 50.13
+fs_room           release 61.52
+================= ====== =========
 
 Layout
 ------
@@ -611,16 +659,62 @@ track crosses both or neither. The extraction of commit 1dc1bfb gives 35.9 fF of
 wiring on ``inp`` and 36.2 fF on ``inn``, 0.8 % apart. Commit 2149b48 had 28.9 fF
 and 26.6 fF, 8.3 % apart.
 
+Bench length
+------------
+
+The loop and settle benches were shortened so that the CI form fits its share of
+CI's hour on two cores (``doc/budget.rst``). Three things made them slow. The
+loop bench held one op-amp for each of its four networks, and ngspice's time to
+read a deck grows faster than the number of extracted op-amps in it: 2.3 s for
+one, 7.5 s for two, 19.5 s for four and 144 s for eight, measured on this
+machine before any analysis runs. The loop bench's search for the unity-gain
+crossings ran point by point in the control language, which cost about 80 s a
+run. The settle bench ran a 2 us transient at a 1 ns step for the final value and
+a 40 ns window at a fixed 10 ps step.
+
+The loop bench now holds one op-amp and sets its side networks to hold, int,
+dbl1 and dbl2 in turn with ``alter``. The amplifier's operating point does not
+depend on those capacitors, so each network's four AC runs see the same
+amplifier. The crossing search works on whole vectors. The settle bench takes
+the rising and then the falling step on one op-amp, reads the final value from
+a 2 us run at a 5 ns step, and keeps the 10 ps step for a window of 16 ns after
+the step, 6 ns longer than the row allows. A 20 ps step in the window moved the
+figure by 65 ps, so the step stayed. The differential output still moves by
+about 30 uV between 40 ns and 2 us after the step (a slow tail near 80 ns), which
+is 8 % of the 0.1 % band, so the final value must still come from a long run.
+
+The table compares the two at ``fs_hot`` with both passives high, the slowest
+settling case, with ``signoff sim ... --corner fs_hot_rhi_chi -j 1`` on commit
+88577c0, once with the benches of commit d860203 and once with the present ones.
+The bench figures are the worst of the four networks or of the two step signs.
+Each run time is the whole ``signoff sim`` call over its two cases (1.5 V and
+1.425 V) divided by two.
+
+============================ =========== =========== ===========
+figure at fs_hot_rhi_chi     d860203     present     difference
+============================ =========== =========== ===========
+loop gain (dB)               67.0101     67.0101     < 1e-6
+phase margin (deg)           78.4900     78.4900     < 1e-6
+common-mode PM (deg)         90.1764     90.1764     < 1e-6
+settling (ns)                9.7419      9.7378      -0.0041
+settling at 1.425 V (ns)     10.0731     10.0689     -0.0042
+loop run (s)                 105         17.5
+settle run (s)               118         23.5
+============================ =========== =========== ===========
+
 Sign-off results
 ----------------
 
-These are the extracted figures of ``signoff run signoff/opamp.toml --only spec``
-on commit 75050fd over the 15 corners of the specification and the 1.425 V
+These are the extracted figures of the release form (``make signoff-release``)
+on commit 66696b0 over the 15 corners of the specification and the 1.425 V
 crossings, beside those of commit 1dc1bfb (the margin work before the common-mode
 feedforward), commit 829babe (the cell before the margin work) and the first cell
-(commit b3fffdb). ``crossing_startup_fast_ramp`` was added after that run, and its
-figure comes from the ``signoff sim`` run named in the low-supply crossings. The
-passive corners are in their own section.
+(commit b3fffdb). The passive corners are in their own section. The design files
+of commit 66696b0 are those of commit 75050fd, and only the benches were
+shortened (see bench length below), so the figures are those of 75050fd but for
+settling, which the shorter bench gives 4 ps lower. The CI form of the same
+commit gives the same worst figure for every row (``make test`` in a clean
+clone).
 
 ============================== ========= ============= ============= ============= ============ =========
 row                            limit     worst         1dc1bfb       829babe       first cell   margin
@@ -628,7 +722,7 @@ row                            limit     worst         1dc1bfb       829babe    
 loop gain                      >= 60 dB  66.7 fs_hot   68.1 fs_hot   61.9 fs_hot   61.1 fs_hot  6.7 dB
 phase margin                   >= 60 deg 70.9 sf_hot   70.9 sf_cold  69.7 sf_cold  69.6 sf_cold 10.9 deg
 common-mode phase margin       >= 60 deg 83.9 sf_cold  80.3 sf_cold  82.2 sf_cold  62.5 sf_cold 23.9 deg
-settling, 0.4 V to 0.1 %       <= 10 ns  6.76 fs_hot   6.77 sf_hot   9.41 fs_hot   9.42 fs_hot  3.24 ns
+settling, 0.4 V to 0.1 %       <= 10 ns  6.75 fs_hot   6.77 sf_hot   9.41 fs_hot   9.42 fs_hot  3.25 ns
 supply current                 <= 2.0 mA 1.258 fs_hot  1.258 fs_hot  1.277 fs_hot  1.28 fs_hot  0.742 mA
 start-up (1 or 0)              >= 1      1             1             1             0            met
 cm_swing (own row)             10 mV     0.014 fs_hot  0.012 fs_hot  0.016 fs_hot  0.015 sf_hot 9.99 mV
@@ -638,6 +732,7 @@ crossing_loop_gain             >= 60 dB  63.7 fs_hot   64.8 fs_hot   58.6 fs_hot
 crossing_settling              <= 10 ns  7.14 ff_hot   7.23 ff_hot   not run       none         2.86 ns
 crossing_phase_margin          >= 60 deg 72.0 sf_cold  72.1 sf_cold  71.2 sf_cold  none         12.0 deg
 crossing_phase_margin_cm       >= 60 deg 77.5 sf_cold  74.1 sf_cold  76.3 sf_cold  none         17.5 deg
+crossing_settling_passive      <= 10 ns  10.07 fs_hot  not run       not run       none         open
 area (stretch)                 none      19199 um2     19109 um2     17113 um2     14284 um2    measured
 ============================== ========= ============= ============= ============= ============ =========
 
@@ -649,7 +744,9 @@ crossing, which is the cost of the 70 um sense resistors. Loop gain and settling
 keep the margins we aimed at, 3 dB and 1 ns, at every corner of the
 specification and at the crossings. Over the passive corners the closest cases
 are 9.74 ns of settling at ``fs_hot`` with both high and 66.0 deg of phase margin
-at ``sf_cold`` with both low.
+at ``sf_cold`` with both low. ``crossing_settling_passive`` is the same
+``fs_hot`` case at 1.425 V (low-supply crossings above), and it is the one row
+not met.
 
 Wire resistance
 ---------------
