@@ -27,6 +27,19 @@ Every configuration in `signoff/` runs in two forms, chosen by the variable `for
 
 A row that fails only in the release form is listed in `signoff/pending` as `opamp-release:spec:ROW`. `doc/budget.rst` gives the CI time budget and what each form costs.
 
+Times of commit 66696b0 on this project's 8-core machine, from a clean clone with an empty `HOME`:
+
+| run | 8 cores | pinned to 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| `.ci/run` whole (CI form) | 242 s | 438 s |
+| of which `make venv` | 50 s | 46 s |
+| of which pytest | 29 s | 46 s |
+| of which spec checks | 108 s | 243 s |
+| of which faults | 49 s | 98 s |
+| release form (`make signoff-release`), not in CI | 271 s (spec 187 s, faults 83 s) | not run |
+
+Four ngspice runs of a design study shared the 8-core machine during the first minute of the 8-core CI run's spec checks.
+
 ## Netlist generator
 
 `truscale netlist opamp` (or `python -m truscale netlist opamp`) reads `sizes/opamp.toml`, checks it and writes `netlist/opamp.spice` and `benches/opamp_network.inc`. Both files are committed and name their generator in the first line. A missing or malformed value stops the command with a message naming the table and key, and nothing is written. For example, `w = "abc"` under `[device.xp1]` gives:
