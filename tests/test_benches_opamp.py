@@ -201,3 +201,23 @@ def test_cmswing_bench_fails_without_a_cell(tmp_path):
     log = done.stdout + done.stderr
     assert done.returncode != 0 or re.search(r"(?im)^\s*error", log)
     assert "cm_shift_mv =" not in log
+
+
+@pytest.mark.parametrize("offset, alive", [(49.6e-3, 1.0), (50.6e-3, 0.0), (-49.6e-3, 1.0), (-50.6e-3, 0.0)])
+def test_mismatch_bench_window_around_vcm(tmp_path, offset, alive):
+    # the output common mode lands at offset*acm0/(1 + acm0) from vcm, 49.1 mV
+    # and 50.1 mV for the two sizes
+    printed = simulate(tmp_path, "mismatch", f".param model_cm_offset={offset}")
+    expected = offset * MODEL["acm0"] / (1 + MODEL["acm0"]) * 1000
+    assert printed["cm_mv"] == pytest.approx([expected], abs=0.05)
+    assert printed["alive"] == [alive]
+    assert printed["offset_mv"] == pytest.approx([0.0], abs=1e-3)
+
+
+def test_mismatch_bench_fails_without_a_cell(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text(f"* mismatch with no opamp\n.param vdd=1.5\n.include {ROOT / 'benches' / 'opamp_mismatch.sp'}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode != 0 or re.search(r"(?im)^\s*error", log)
+    assert "cm_mv =" not in log
