@@ -583,7 +583,8 @@ arithmetic on the measured run costs.
      - The loop bench holds one op-amp and searches its crossings on whole
        vectors, and the settle bench takes both steps on one op-amp with a
        shorter window and a coarser long run (``doc/opamp.rst``, bench length).
-       A loop run now costs about 15 s and a settle run about 20 s.
+       A loop run now costs about 15 s and a settle run about 22 s pinned to
+       two cores (commit 66696b0).
      - the CI time pinned to two cores, in ``doc/budget.rst`` and in every
        closing note
    * - C2
@@ -612,7 +613,8 @@ arithmetic on the measured run costs.
      - medium
      - The op-amp's mismatch rows read a ramped start-up, with a window of
        their own and a row for the share of the correction range used.
-     - the op-amp's mismatch rows, not built yet (``misses:opamp_cm_mismatch``)
+     - the op-amp's mismatch rows, which the present cell fails and which
+       stand on the pending list (``doc/opamp.rst``, mismatch rows)
    * - C5
      - ``miller_shrink`` was caught at ``fs_hot`` by only 0.4 deg, and its clear
        catch at ``ss_hot`` is a release corner. Cases moved to the release form
@@ -624,3 +626,75 @@ arithmetic on the measured run costs.
        project corners and rows, and the release form runs every case of
        commit d860203.
      - the ``faults`` check in CI, and the fault table in ``doc/opamp.rst``
+
+Review of the slow common-mode trim
+-----------------------------------
+
+A slow, bounded trim of the first-stage loads was tried beside the fast
+common-mode path (``doc/opamp.rst``, slow trim study). A reviewer who had no part
+in it got the requirements, the plan, a description of the change, the schematic
+netlists before and after (the version that takes the trim current from ``nr``,
+with a high_po steering resistor and the ``vbpk`` branch at four times its
+current) and the benches, and ran its own schematic decks at the cold and hot
+corners at 1.425 V (start-up with floating inputs and with the inputs held at
+either rail, 30-seed mismatch at ``ss`` and ``fs``, supply rejection, the
+common-mode loop alone and range sweeps of ``vt``). Rows H1 to H5 are its
+findings. The trim did not go into the cell, because it also took settling at
+``fs_hot`` with both passives high to 10.33 ns, so none of the findings is fixed
+yet. Each stands for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - With the op-amp inputs floating on their capacitors, the cell still
+       latches after a supply ramp at ss and sf, -20 C, 1.425 V, and the trim
+       drives ``vt`` to the rail, so the latch is deeper (supply 0.06 to
+       0.08 mA against 0.16 to 0.82 mA before).
+     - high
+     - None yet. The next attempt needs a power-on reset that holds the inputs
+       at ``vcmi`` and ``vt`` at ``vcm`` until the supply and bias are up, or a
+       clamp on ``vt``. The integrator's own reset of its op-amp inputs (D2, G4)
+       is still needed.
+     - ``review:opamp_input_cm_start`` on the pending list
+   * - H2
+     - With the inputs held at ``vdd`` and then released, the trim winds up and
+       the outputs take 1.2 to 1.4 us to come within 10 mV of ``vcm`` at -20 C,
+       against 0.42 to 0.48 us without it.
+     - medium
+     - None yet, as H1.
+     - the mismatch rows on the pending list
+   * - H3
+     - The steering pair's sources sit only about 0.15 V above ground at ss,
+       -20 C, so one side runs out at +6.2 uA while the other reaches -9.9 uA,
+       and the bench's range figure, read from the drop across the steering
+       resistor, printed 27 % where the currents give 44 %.
+     - medium
+     - None yet. The steering needs room for the resistor's full drop (a
+       smaller resistor at the same tail current), or the bench must read the
+       share against each side's own end value. The bench in the cell prints
+       no range figure until the cell has a trim.
+     - ``mismatch_range`` and ``crossing_mismatch_range`` on the pending list
+   * - H4
+     - The capacitor from ``vt`` to ``vdd`` puts half of any supply ripple on
+       ``vt``, and the supply reaches the output common mode at about 0 dB
+       from 1 to 20 MHz at ss, -20 C (-33.5 to -17.8 dB before).
+     - medium
+     - None yet. Both capacitors should return to ``vss``, with ``vt`` preset
+       at power-up (see H1).
+     - no row asks for supply rejection
+   * - H5
+     - With the trim the common-mode loop is conditionally stable: its phase
+       reaches -174 deg near 300 kHz while its gain is still 57 dB. The margins
+       at unity gain were fine and common-mode kicks of 300 uA settled in
+       30 ns.
+     - low
+     - None yet. A resistor in series with the ``vt`` capacitors makes the slow
+       path proportional and integral.
+     - ``phase_margin_cm`` and ``crossing_phase_margin_cm``

@@ -481,14 +481,152 @@ The extracted run is ``signoff sim signoff/opamp.toml startup --samples 40 --cor
 tt_room``. The schematic runs are ``tests/test_opamp_mismatch.py`` (a DC servo, ten
 fixed seeds), the last one on the first cell's netlist (commit d19bd9c).
 
-The first cell was no better. None of the op-amp's rows runs mismatch, but the
-integrator will, so this stands as a miss (``misses:opamp_cm_mismatch``). The fix
-needs DC gain ahead of the point where the load currents disagree, for example a
-slow integrating trim of ``nr`` beside the present fast path, with the current range
-to cover at least four sigma. The schematic test sets ``mult`` equal to ``m``,
-because the kit scales a device's mismatch by its ``mult`` and the netlist writes
-fingers as ``m``. Extracted netlists have one device per finger and need no such
-change.
+The first cell was no better. The fix needs DC gain ahead of the point where the
+load currents disagree, for example a slow integrating trim of ``nr`` beside the
+present fast path, with the current range to cover at least four sigma. The
+schematic test sets ``mult`` equal to ``m``, because the kit scales a device's
+mismatch by its ``mult`` and the netlist writes fingers as ``m``. Extracted
+netlists have one device per finger and need no such change.
+
+Mismatch rows
+~~~~~~~~~~~~~
+
+The mismatch bench (``benches/opamp_mismatch.sp``) ramps the supply in 200 ns,
+holds the op-amp in the hold network with a differential DC path, and reads the
+outputs 1.3 us after the ramp. Ideal sources return the outputs' difference to
+the inputs with the capacitors' ratio cia/(cia + coffset) and keep the inputs'
+common mode at ``vcmi``, so the outputs sit apart by the input offset over that
+feedback factor and the bench can print the offset too. It prints the output
+common mode less ``vcm`` (``cm_mv``), the input offset (``offset_mv``) and
+``alive``, which is 1 when both outputs are within 50 mV of ``vcm``.
+
+The run starts from the powered-off state (``uic``). Without it, one sample of
+30 at ``tt_room`` began from an operating point at vdd = 0 with hundreds of volts
+inside the segments of the sense resistors and ``cmo`` at 13.9 V, and never left
+it. The kit's xhigh_po model has a voltage-dependent body whose resistance turns
+negative at tens of volts, which gives the solver such false solutions. The same
+sample started from the powered-off state reads -3.2 mV.
+
+The rows are our own, each with 30 fixed-seed samples at ``tt_room`` and again at
+``ss_cold`` with the supply at 1.425 V (``crossing_mismatch_...``):
+
+====================== ========================================= ===============
+row                    figure                                    limit
+====================== ========================================= ===============
+``mismatch_alive``     both outputs within 50 mV of ``vcm``      every sample
+``mismatch_cm``        output common mode less ``vcm``           +-20 mV, mean
+                                                                 -+ 3 sigma
+``mismatch_range``     share of the correction range in use      +-50 %, mean
+                                                                 -+ 3 sigma
+``mismatch_offset``    input offset (stretch, printed for the    none
+                       integrator's offset budget)
+====================== ========================================= ===============
+
+The 20 mV comes from the output swing at 1.425 V. An output can rise until the
+second stage's pfet cascode and source leave saturation, and fall until its nfet
+source and cascode do. At 1.425 V the schematic's operating points
+(``doc/opamp_points.sp``) leave these margins with the outputs at ``vcm``:
+
+========== ============ ============
+corner     up (V)       down (V)
+========== ============ ============
+ss_cold    0.395        0.557
+sf_cold    0.408        0.560
+ff_hot     0.274        0.478
+fs_hot     0.253        0.472
+========== ============ ============
+
+A 0.4 V differential step moves each output by 0.2 V, so at ``fs_hot`` a common
+mode 53 mV high takes the last of the upward margin. 20 mV at 3 sigma leaves
+33 mV for the cascode's gain to fall off near its edge and for the output's
+share of the differential offset, so the limit stays at 20 mV.
+
+The present cell fails all of these rows, and they stand on the pending list.
+The CI form's run on commit eea06af (design files of commit 75050fd) gives:
+
+======================== ======= ========== ================== ================
+corner                   samples within     common mode,       input offset,
+                                 50 mV      mean -+ 3 sigma    mean -+ 3 sigma
+                                            (mV)               (mV)
+======================== ======= ========== ================== ================
+tt_room                  30      15         -644 to +682       -9.0 to +9.5
+ss_cold, 1.425 V         30      15         -668 to +724       -9.0 to +9.3
+======================== ======= ========== ================== ================
+
+At ``tt_room`` three samples sit at or near a rail (-722, +500 and +749 mV) and
+the others lie from -92 to +142 mV. At ``ss_cold`` and 1.425 V three sit at a
+rail (-727, +675 and +675 mV) and the others lie from -102 to +223 mV. The input
+offset at ``tt_room`` is the stretch row's figure, and the one at ``ss_cold``
+comes from the same samples' logs. The table repeats in the release form's run
+of commit eea06af, whose samples are the same. The operating point alone
+(``.op``) was not run on these samples.
+
+Slow trim study
+~~~~~~~~~~~~~~~
+
+We tried a slow, bounded trim of the loads beside the fast path, first on the
+schematic and then drawn, extracted and signed off. It did not go into the cell,
+and this section keeps what we learned for the next attempt. The figures are
+from our own schematic decks and from ``signoff run`` in the CI form on drawn
+versions that were not committed.
+
+The trim integrates ``cmo`` - ``vcm`` with a small five-transistor amplifier (nfet
+inputs 2/2 um, pfet mirror 0.6/4 um, about 0.7 uA tail) onto a node ``vt`` with
+about 1 pF of MIM capacitance. ``vt`` drives one side of an nfet steering pair
+(4/0.5 um x 2) whose other gate is on ``vcm``. Each side has a 5 uA tail and a
+resistor of about 80 kohm joins the sources, which gives ``vt`` a linear range
+of about +-0.4 V. One side sinks its current from the replica and a pfet mirror
+returns the other side's current to the same node, so the net trim current is
+zero at mid-scale and bounded to +-10 uA. One uA out of the replica moves the
+current that the loads sink from ``o1`` by about 14 uA. The pfet cascode bias
+branch (``xpbk``, ``xnbk``) ran at four times its current, because with one
+finger ``vbpk`` took about 0.5 us to come down after a fast ramp, the outputs sat
+low meanwhile and the trim wound up.
+
+=================================== ================== ==================
+figure                              without the trim   with the trim
+=================================== ================== ==================
+schematic, 30 seeds at tt, 3 sigma  4 at a rail        no rail, 12.1 mV
+schematic, 30 seeds at ss, 1.425 V  6 at a rail        no rail, 12.2 mV
+extracted, tt_room, mean -+ 3 sigma -644 to +682 mV    -13.5 to +12.9 mV
+extracted, ss_cold, 1.425 V         -668 to +724 mV    -12.1 to +15.5 mV
+extracted, trim share at 3 sigma    none               -36 to +41 %
+CM phase margin, sf_cold, both low  81.7 deg           81.4 deg
+crossing CM phase margin, sf_cold   77.5 deg           76.5 deg
+loop gain, fs_hot                   66.7 dB            64.6 dB
+settling, fs_hot, both high         9.74 ns            10.33 ns
+supply current, fs_hot              1.258 mA           1.305 mA
+=================================== ================== ==================
+
+The extracted column is the version with the trim current taken from ``nr`` and
+the steering resistor in high_po. Settling at ``fs_hot`` with both passives high
+went over the 10 ns row, which is why the trim did not land. With the steering
+disconnected from ``nr`` in the extracted netlist the same case gave 10.07 ns, so
+about 0.3 ns comes from the redrawn layout and about 0.3 ns from the trim itself.
+Taking the trim current from ``br`` under the replica's cascode instead brought
+settling back to 9.74 ns and the crossing's common-mode margin up to 86.3 deg,
+but then the 20 ns ramp at ``ss_cold`` failed to start and 3 and 2 samples lost
+their working point in the two mismatch rows. We did not find out why in the
+time we had.
+
+Two more things came out of the attempts. The steering resistor must not be
+xhigh_po: one loop-bench solve at ``fs_hot`` and 1.425 V landed with 14 V across a
+14 um xhigh_po resistor and the amplifier dead (loop gain -112 dB). A top-up
+current that fed the replica's tail instead of a mirror cost 13.6 deg of
+extracted common-mode margin at ``sf_cold`` with both passives low. On the
+schematic it cost 9 deg, and feeding the same current into ``nr`` gave back 3 deg
+of it but made the 20 ns ramp fail at ``sf_cold``.
+
+The design review of the ``nr`` version (findings H1 to H5 in
+``doc/design_review.rst``) showed more that the next attempt must answer. With
+floating inputs the cell still latches at -20 C and the trim drives ``vt`` to
+the rail, which makes the latch deeper. With the inputs held at ``vdd`` and then
+released the trim winds up and recovery takes 1.2 to 1.4 us. The capacitor from
+``vt`` to ``vdd`` puts half of any supply ripple on ``vt``, so supply ripple
+reaches the output common mode at about 0 dB from 1 to 20 MHz. The steering
+sources sit only about 0.15 V above ground at ``ss_cold``, so one side runs out
+before the resistor carries its full drop, and the range figure read from that
+drop understates the share in use (27 % printed against 44 % from the currents).
 
 Low-supply crossings
 --------------------

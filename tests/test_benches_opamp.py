@@ -194,13 +194,14 @@ def test_cmswing_bench_follows_sense_mismatch(tmp_path, ratio):
     assert abs(expected) > 9
 
 
-def test_cmswing_bench_fails_without_a_cell(tmp_path):
+@pytest.mark.parametrize("bench, figure", [("cmswing", "cm_shift_mv"), ("mismatch", "cm_mv")])
+def test_bench_fails_without_a_cell(tmp_path, bench, figure):
     deck = tmp_path / "broken.sp"
-    deck.write_text(f"* cmswing with no opamp\n.param vdd=1.5\n.include {ROOT / 'benches' / 'opamp_cmswing.sp'}\n.end\n")
+    deck.write_text(f"* {bench} with no opamp\n.param vdd=1.5\n.include {ROOT / 'benches' / f'opamp_{bench}.sp'}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     log = done.stdout + done.stderr
     assert done.returncode != 0 or re.search(r"(?im)^\s*error", log)
-    assert "cm_shift_mv =" not in log
+    assert f"{figure} =" not in log
 
 
 @pytest.mark.parametrize("offset, alive", [(49.6e-3, 1.0), (50.6e-3, 0.0), (-49.6e-3, 1.0), (-50.6e-3, 0.0)])
@@ -212,12 +213,3 @@ def test_mismatch_bench_window_around_vcm(tmp_path, offset, alive):
     assert printed["cm_mv"] == pytest.approx([expected], abs=0.05)
     assert printed["alive"] == [alive]
     assert printed["offset_mv"] == pytest.approx([0.0], abs=1e-3)
-
-
-def test_mismatch_bench_fails_without_a_cell(tmp_path):
-    deck = tmp_path / "broken.sp"
-    deck.write_text(f"* mismatch with no opamp\n.param vdd=1.5\n.include {ROOT / 'benches' / 'opamp_mismatch.sp'}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = done.stdout + done.stderr
-    assert done.returncode != 0 or re.search(r"(?im)^\s*error", log)
-    assert "cm_mv =" not in log
