@@ -269,7 +269,7 @@ added to each input by the replica.
        was no better. The fix needs DC gain ahead of the loads (a slow trim of
        ``nr`` beside the fast path) and more range. It is listed as a miss.
      - ``tests/test_opamp_mismatch.py`` (strict xfail), ``misses:opamp_cm_mismatch``
-       on the pending list
+       and the op-amp's mismatch rows on the pending list
    * - D2
      - The error-pair tail and the ``vbpk`` bias followed ``nr``, so they starved
        when the input common mode rose. At sf, -20 C with the inputs pulled to

@@ -599,7 +599,8 @@ supply current, fs_hot              1.258 mA           1.305 mA
 =================================== ================== ==================
 
 The extracted column is the version with the trim current taken from ``nr`` and
-the steering resistor in high_po. Settling at ``fs_hot`` with both passives high
+the steering resistor in high_po, and the schematic rows are the same version
+with a 14 um xhigh_po steering resistor. Settling at ``fs_hot`` with both passives high
 went over the 10 ns row, which is why the trim did not land. With the steering
 disconnected from ``nr`` in the extracted netlist the same case gave 10.07 ns, so
 about 0.3 ns comes from the redrawn layout and about 0.3 ns from the trim itself.

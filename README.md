@@ -27,18 +27,18 @@ Every configuration in `signoff/` runs in two forms, chosen by the variable `for
 
 A row that fails only in the release form is listed in `signoff/pending` as `opamp-release:spec:ROW`. `doc/budget.rst` gives the CI time budget and what each form costs.
 
-Times of commit 66696b0 on this project's 8-core machine, from a clean clone with an empty `HOME`:
+Times on this project's 8-core machine, from a clean clone with an empty `HOME`:
 
 | run | 8 cores | pinned to 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `.ci/run` whole (CI form) | 242 s | 438 s |
-| of which `make venv` | 50 s | 46 s |
-| of which pytest | 29 s | 46 s |
-| of which spec checks | 108 s | 243 s |
-| of which faults | 49 s | 98 s |
-| release form (`make signoff-release`), not in CI | 271 s (spec 187 s, faults 83 s) | not run |
+| `.ci/run` whole, CI form without the mismatch rows (66696b0) | 242 s | 438 s |
+| `.ci/run` whole, CI form with the mismatch rows | 254 s (c4dec8b) | 765 s (eea06af) |
+| of which pytest | 21 s | 53 s |
+| of which spec checks | 145 s | 537 s |
+| of which faults | 44 s | 120 s |
+| release form (`make signoff-release`), not in CI | 271 s (66696b0) | not run |
 
-Four ngspice runs of a design study shared the 8-core machine during the first minute of the 8-core CI run's spec checks.
+Four ngspice runs of a design study shared the machine during the first minute of the 8-core run of commit 66696b0. The pinned run of commit eea06af had the release form beside it on the other six cores, where that release run took 475 s.
 
 ## Netlist generator
 
