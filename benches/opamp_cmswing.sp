@@ -13,6 +13,13 @@ egp gp vcmi poly(2) target 0 outp outn 0 0.15 -0.15
 egn gn vcmi poly(2) target 0 outp outn 0 -0.15 0.15
 xamp vdd 0 gp gn outp outn outp outn vcm ibias opamp
 
+* The kit's xhigh_po model loses resistance above a few hundred volts, and the
+* operating point can land on such a solution (cmo near -7e14 V in one
+* schematic run at fs_hot with the slow trim), or overflow on the way to it.
+* The guesses start the solver near the sense point's and the trim node's
+* working values, and are then released.
+.nodeset v(xamp.cmo)={vcm} v(xamp.vt)=1.0
+
 .control
 * The walk is a transient because a DC sweep of this loop can land on a false
 * solution with the outputs below ground.

@@ -48,6 +48,13 @@ einject_in inject_in 0 poly(2) dm_i 0 cm_i 0 0 -1 1
 vdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
 xamp vdd 0 inp inn ap an bp bn vcm ibias opamp
+
+* The kit's xhigh_po model loses resistance above a few hundred volts, and the
+* operating point can land on such a solution (cmo near -7e14 V in one
+* schematic run at fs_hot with the slow trim), or overflow on the way to it.
+* The guesses start the solver near the sense point's and the trim node's
+* working values, and are then released.
+.nodeset v(xamp.cmo)={vcm} v(xamp.vt)=1.0
 eprobe_p bp ap inject_vp 0 1
 eprobe_n bn an inject_vn 0 1
 gprobe_p 0 bp inject_ip 0 1
@@ -166,6 +173,11 @@ foreach net 1 2 3 4
     let crossed = (g0 ge 0) ne (g1 ge 0)
     let ratio = g0/(g0 - g1 + (1 - crossed)*1e9)
     let crossing = 180 + p0 + ratio*(p1 - p0)
+
+    * Each margin is taken as its principal value. With the slow trim the
+    * common-mode loop can already sit near -360 deg at 10 Hz and rise through
+    * its zeros, which would otherwise read 360 deg high.
+    let crossing = crossing - 360*floor((crossing + 180)/360)
     let margin = vecmin(crossed*crossing + (1 - crossed)*1e9)
 
     * DC loop gain at 10 Hz, the first point, where the 1e12 resistors still

@@ -21,6 +21,14 @@ bbias ibias 0 i={ibias}*(1 - exp(-max(v(ibias), 0)/50m))
 
 xamp vdd 0 inp inn outp outn outp outn vcm ibias opamp
 
+* Full-scale drop of the trim's steering resistor: a kit resistor of the cell's
+* length (trim_l, from opamp_network.inc) carrying one steering tail's nominal
+* 5 uA. With the whole of both tails on one side, the cell's resistor carries
+* 5 uA and drops this much.
+.param trim_tail=5u
+itrim 0 trim_ref {trim_tail}
+xtrim trim_ref 0 0 sky130_fd_pr__res_high_po_0p35 l={trim_l}
+
 efb_p fb_p vcmi poly(2) outp 0 outn 0 0 {-beta/2} {beta/2}
 efb_n fb_n vcmi poly(2) outp 0 outn 0 0 {beta/2} {-beta/2}
 rdc_p inp fb_p {rdc}
@@ -41,13 +49,20 @@ meas tran outp_v find v(outp) at=$&tread
 meas tran outn_v find v(outn) at=$&tread
 meas tran inp_v find v(inp) at=$&tread
 meas tran inn_v find v(inn) at=$&tread
+meas tran s1_v find v(xamp.s1) at=$&tread
+meas tran s2_v find v(xamp.s2) at=$&tread
+meas tran full_v find v(trim_ref) at=$&tread
 
 * output common mode, input offset and the working point
 let cm_mv = 1000*((outp_v + outn_v)/2 - target)
 let offset_mv = 1000*(inp_v - inn_v)
 let alive = abs(outp_v - target) lt window and abs(outn_v - target) lt window
+* share of the trim's range in use, positive when the trim lowers the loads'
+* current (the steering pair's sense side carries more than half)
+let range_pct = 100*(s1_v - s2_v)/full_v
 print cm_mv
 print offset_mv
 print alive
+print range_pct
 .endc
 .end

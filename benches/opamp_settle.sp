@@ -28,6 +28,13 @@ vcmi vcmi 0 {vcmi}
 vdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
 xamp vdd 0 inp inn outp outn outp outn vcm ibias opamp
+
+* The kit's xhigh_po model loses resistance above a few hundred volts, and the
+* operating point can land on such a solution (cmo near -7e14 V in one
+* schematic run at fs_hot with the slow trim), or overflow on the way to it.
+* The guesses start the solver near the sense point's and the trim node's
+* working values, and are then released.
+.nodeset v(xamp.cmo)={vcm} v(xamp.vt)=1.0
 xnet_p outp inn farp vcm vcmi int_network
 xnet_n outn inp farn vcm vcmi int_network
 vfarp farp vcm pulse(0 {-drive} {tstep} {trise} {trise} 1 2)

@@ -115,6 +115,11 @@ set tail {d tail g ibias s vdd}
 set cascode_p {d outp g vbpk s dp}
 set cascode_n {d outn g vbpk s dn}
 
+# The slow trim takes two rows below the amplifier, its nfets, resistor and
+# capacitor and then its pfets, so the amplifier's rows and channels keep
+# their places and the integrator node vt runs nowhere near the inputs. The
+# trim amplifier's enable pair sits beside xpbk, because a vbpk trunk down to
+# the trim rows crossed inp and coupled the cascode bias's kick into it.
 # Each column of the two stages is stacked so that a row's drains meet the
 # next row's sources in the channel between them: sources and tail, then
 # pfet cascodes and the pair, then nfet cascodes, then nfet sinks and loads.
@@ -126,6 +131,8 @@ set rows [list \
         [opamp::split_mos xpt $tail 0 2 0] \
         [list [opamp::mos xpbc {d vbnc g ibias s vdd} "" 1]] \
         [list [opamp::mos xpbk {d vbpk g vbpk s vdd} "" 1]] \
+        [list [opamp::mos xso {d sw g vbpk s vdd} "" 1]] \
+        [list [opamp::mos xpto {d vbo g ibias s sw} "" 1]] \
         [list [opamp::mos xpd {d ed g ed s vdd} "" 1]] \
         [opamp::split_mos xp2n $source_n 0 2 1]]] \
     [opamp::row 0 [list \
@@ -174,7 +181,29 @@ set rows [list \
         [opamp::split_mos xe2 {d ed g cmo s etail} 1 2 1] \
         [list [opamp::capacitor xcfn {top cmo bottom bn} 1]] \
         [list [opamp::resistor xrsn {r0 senn r1 cmo} 1]] \
-        [list [opamp::capacitor xcsn {top cmo bottom senn} 1]]]]]
+        [list [opamp::capacitor xcsn {top cmo bottom senn} 1]]]] \
+    [opamp::row 1 [list \
+        [list [opamp::capacitor xct {top vt bottom vbnc}]] \
+        [list [opamp::mos xi1 {d ia g cmo s itail}]] \
+        [list [opamp::mos xi2 {d vt g vcm s itail} "" 1]] \
+        [list [opamp::mos xit {d itail g vbo s vss}]] \
+        [list [opamp::mos xnbo {d vbo g vbo s vss}]] \
+        [list [opamp::mos xnbt {d vbt g vbt s vss}]] \
+        [list [opamp::mos xts1 {d s1 g vbt s vss}]] \
+        [list [opamp::mos xs1 {d ts g vt s s1}]] \
+        [list [opamp::resistor xrs {r0 s1 r1 s2}]] \
+        [list [opamp::mos xs2 {d tm g vbnc s s2} "" 1]] \
+        [list [opamp::mos xts2 {d s2 g vbt s vss} "" 1]] \
+        [list [opamp::mos xnm1 {d tn g tn s vss} "" 1]] \
+        [list [opamp::mos xnm2 {d nr g tn s vss} "" 1]]]] \
+    [opamp::row 0 [list \
+        [list [opamp::mos xil1 {d ia g ia s vdd}]] \
+        [list [opamp::mos xil2 {d vt g ia s vdd}]] \
+        [list [opamp::mos xptb {d vbt g ibias s vdd}]] \
+        [list [opamp::mos xpm3 {d ts g ts s vdd}]] \
+        [list [opamp::mos xpm4 {d tn g ts s vdd}]] \
+        [list [opamp::mos xpm1 {d tm g tm s vdd} "" 1]] \
+        [list [opamp::mos xpm2 {d nr g tm s vdd} "" 1]]]]]
 
 lay::new_cell opamp
 set layout [lay::build $rows]

@@ -23,7 +23,7 @@ def network_values():
     text = (ROOT / "benches" / "opamp_network.inc").read_text()
     lines = re.findall(r"(?m)^\.param\s+(.*)$", text)
     values = {name: float(value) for line in lines for name, value in re.findall(r"(\w+)\s*=\s*([^\s=]+)", line)}
-    missing = {"cs", "cia", "cib", "cd", "coffset", "cnext"} - values.keys()
+    missing = {"cs", "cia", "cib", "cd", "coffset", "cnext", "trim_l"} - values.keys()
     assert not missing, f"opamp_network.inc lacks {sorted(missing)}"
     return values
 
@@ -213,3 +213,13 @@ def test_mismatch_bench_window_around_vcm(tmp_path, offset, alive):
     assert printed["cm_mv"] == pytest.approx([expected], abs=0.05)
     assert printed["alive"] == [alive]
     assert printed["offset_mv"] == pytest.approx([0.0], abs=1e-3)
+
+
+@pytest.mark.parametrize("share", [0.499, 0.501, -0.499, -0.501])
+def test_mismatch_bench_range_share(tmp_path, share):
+    # The stand-in kit resistor is 1 kohm per um, so the bench's copy of the
+    # steering resistor drops trim_l x 1 kohm x 5 uA; a drop of 0.499 or 0.501
+    # of that lies either side of the rows' 50 %.
+    full = network_values()["trim_l"] * 1e3 * 5e-6
+    printed = simulate(tmp_path, "mismatch", f".param model_trim_drop={share * full}")
+    assert printed["range_pct"] == pytest.approx([100 * share], abs=1e-3)

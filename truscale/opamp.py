@@ -70,6 +70,32 @@ TOPOLOGY = {
     "xe1n": ("nfet_01v8_lvt", "o1n vcm etail vss"),
     "xe2": ("nfet_01v8_lvt", "ed cmo etail vss"),
     "xpd": ("pfet_01v8_lvt", "ed ed vdd vdd"),
+
+    # slow trim of the loads: an integrator of cmo - vcm on vt steers a bounded
+    # current into the replica's load node nr, both sides through mirrors so
+    # that the steering pair keeps its headroom at every corner
+    "xptb": ("pfet_01v8_lvt", "vbt ibias vdd vdd"),
+    "xnbt": ("nfet_01v8_lvt", "vbt vbt vss vss"),
+    "xso": ("pfet_01v8_lvt", "sw vbpk vdd vdd"),
+    "xpto": ("pfet_01v8_lvt", "vbo ibias sw vdd"),
+    "xnbo": ("nfet_01v8_lvt", "vbo vbo vss vss"),
+    "xit": ("nfet_01v8_lvt", "itail vbo vss vss"),
+    "xi1": ("nfet_01v8_lvt", "ia cmo itail vss"),
+    "xi2": ("nfet_01v8_lvt", "vt vcm itail vss"),
+    "xil1": ("pfet_01v8_lvt", "ia ia vdd vdd"),
+    "xil2": ("pfet_01v8_lvt", "vt ia vdd vdd"),
+    "xct": ("cap_mim_m3_1", "vt vbnc"),
+    "xs1": ("nfet_01v8_lvt", "ts vt s1 vss"),
+    "xs2": ("nfet_01v8_lvt", "tm vbnc s2 vss"),
+    "xts1": ("nfet_01v8_lvt", "s1 vbt vss vss"),
+    "xts2": ("nfet_01v8_lvt", "s2 vbt vss vss"),
+    "xrs": ("res_high_po_0p35", "s1 s2 vss"),
+    "xpm1": ("pfet_01v8_lvt", "tm tm vdd vdd"),
+    "xpm2": ("pfet_01v8_lvt", "nr tm vdd vdd"),
+    "xpm3": ("pfet_01v8_lvt", "ts ts vdd vdd"),
+    "xpm4": ("pfet_01v8_lvt", "tn ts vdd vdd"),
+    "xnm1": ("nfet_01v8_lvt", "tn tn vss vss"),
+    "xnm2": ("nfet_01v8_lvt", "nr tn vss vss"),
 }
 
 KINDS = {name: kind for name, (kind, _) in TOPOLOGY.items()}
@@ -123,10 +149,13 @@ BENCH_NAMES = {"cos": "coffset"}
 
 
 def network_include(sizes: Sizes, header: str) -> str:
-    """Bench capacitor values as .param lines, in farads."""
+    """Bench capacitor values as .param lines in farads, and the length in um
+    of the trim's steering resistor, which the mismatch bench copies to read
+    the trim's full-scale drop."""
     lines = [header]
     for key, femtofarads in sizes.network.items():
         lines.append(f".param {BENCH_NAMES.get(key, key)}={femtofarads!r}e-15")
+    lines.append(f".param trim_l={sizes.devices['xrs'].l!r}")
     return "\n".join(lines) + "\n"
 
 

@@ -3,6 +3,13 @@
 .param model_acm0=100 model_fc1=1meg model_fc2=400meg model_cm_offset=0 model_cm_sign=1
 .param model_rsense_n={model_rsense}
 
+* the trim's steering resistor nodes s1 and s2, model_trim_drop apart, and a
+* stand-in for the kit resistor that the mismatch bench copies (1 kohm per um)
+.param model_trim_drop=0
+.subckt sky130_fd_pr__res_high_po_0p35 r0 r1 sub l=1
+r r0 r1 {l*1k}
+.ends
+
 .subckt opamp vdd vss inp inn outp outn senp senn vcm ibias
 rbias vdd ibias 10k
 cinp inp vss {model_cin}
@@ -33,4 +40,10 @@ eop ep cmi d2 vss 0.5
 eon en cmi d2 vss -0.5
 rop ep outp {model_ro}
 ron en outn {model_ro}
+
+vtrim s1 s2 dc {model_trim_drop}
+rtrim s2 vss 1k
+
+* the trim's integrator node, which the benches give a starting guess
+rvt vt vss 1meg
 .ends

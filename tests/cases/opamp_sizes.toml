@@ -41,13 +41,13 @@ nf = 1
 kind = "pfet_01v8_lvt"
 w = 0.5
 l = 0.5
-nf = 1
+nf = 4
 
 [device.xnbk]
 kind = "nfet_01v8_lvt"
 w = 0.6
 l = 2.0
-nf = 1
+nf = 4
 
 # Replica of one first-stage half: two tail units, pair and cascode at the main devices' current density
 [device.xptr]
@@ -258,6 +258,138 @@ nf = 4
 
 [device.xpd]
 kind = "pfet_01v8_lvt"
+w = 2.0
+l = 0.5
+nf = 1
+
+# Slow trim: steering bias, integrator and steering pair
+[device.xptb]
+kind = "pfet_01v8_lvt"
+w = 10.0
+l = 1.0
+nf = 1
+
+[device.xnbt]
+kind = "nfet_01v8_lvt"
+w = 2.0
+l = 0.5
+nf = 4
+
+[device.xit]
+kind = "nfet_01v8_lvt"
+w = 0.42
+l = 1.0
+nf = 1
+
+[device.xi1]
+kind = "nfet_01v8_lvt"
+w = 2.0
+l = 4.0
+nf = 1
+
+[device.xi2]
+kind = "nfet_01v8_lvt"
+w = 2.0
+l = 4.0
+nf = 1
+
+[device.xil1]
+kind = "pfet_01v8_lvt"
+w = 0.6
+l = 4.0
+nf = 1
+
+[device.xil2]
+kind = "pfet_01v8_lvt"
+w = 0.6
+l = 4.0
+nf = 1
+
+[device.xct]
+kind = "cap_mim_m3_1"
+w = 22.0
+l = 22.0
+
+[device.xs1]
+kind = "nfet_01v8_lvt"
+w = 4.0
+l = 0.5
+nf = 2
+
+[device.xs2]
+kind = "nfet_01v8_lvt"
+w = 4.0
+l = 0.5
+nf = 2
+
+[device.xts1]
+kind = "nfet_01v8_lvt"
+w = 2.0
+l = 0.5
+nf = 2
+
+[device.xts2]
+kind = "nfet_01v8_lvt"
+w = 2.0
+l = 0.5
+nf = 2
+
+[device.xrs]
+kind = "res_high_po_0p35"
+l = 30.0
+
+[device.xpm1]
+kind = "pfet_01v8_lvt"
+w = 5.0
+l = 1.0
+nf = 4
+
+[device.xpm2]
+kind = "pfet_01v8_lvt"
+w = 5.0
+l = 1.0
+nf = 4
+
+# Trim steering, second side through two mirrors
+[device.xpm3]
+kind = "pfet_01v8_lvt"
+w = 5.0
+l = 1.0
+nf = 4
+
+[device.xpm4]
+kind = "pfet_01v8_lvt"
+w = 5.0
+l = 1.0
+nf = 4
+
+[device.xnm1]
+kind = "nfet_01v8_lvt"
+w = 2.0
+l = 0.5
+nf = 2
+
+[device.xnm2]
+kind = "nfet_01v8_lvt"
+w = 2.0
+l = 0.5
+nf = 2
+
+# Trim amplifier bias, enabled once vbpk is down
+[device.xso]
+kind = "pfet_01v8_lvt"
+w = 2.0
+l = 0.5
+nf = 1
+
+[device.xpto]
+kind = "pfet_01v8_lvt"
+w = 2.0
+l = 1.0
+nf = 1
+
+[device.xnbo]
+kind = "nfet_01v8_lvt"
 w = 2.0
 l = 0.5
 nf = 1
