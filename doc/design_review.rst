@@ -698,3 +698,225 @@ yet. Each stands for the next attempt.
      - None yet. A resistor in series with the ``vt`` capacitors makes the slow
        path proportional and integral.
      - ``phase_margin_cm`` and ``crossing_phase_margin_cm``
+
+The trim that went into the cell (commit 8024475) answers H3, with both steering
+drains at pfet diodes, and H4, with its capacitor returned to ``vbnc``. H1, H2
+and H5 stand in the review below as J3 and J1.
+
+Reviews of the landed slow trim
+-------------------------------
+
+Two reviewers who had no part in the trim each got the requirements, the plan,
+a description of the change with its diff, and the schematic netlists before
+and after, and ran their own ngspice decks on the schematic. The first saw an
+intermediate version (rows J1 to J8): the capacitor already on ``vbnc`` and the
+steering reference on ``vbnc``, but a 50 kohm steering resistor, the ``vt`` side
+sinking from ``nr`` directly, 2/2 um trim amplifier inputs at about 0.13 uA
+with no enable, and the benches' ``cmo`` guess only. The second saw the change
+as committed in 8024475 (rows K1 onwards). The reviewers' figures come from
+their own decks and are schematic figures, not the sign-off's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - J1
+     - The slow path crosses the fast one near 1 MHz, about twenty times below
+       the common-mode crossover. From 10 kHz to 300 kHz the common-mode phase
+       sits at -174 to -175 deg with 70 to 110 dB of gain (before the trim it
+       never went below -106 deg above unity gain), so the loop is
+       conditionally stable. With the inputs held at ``vdd`` for 3 us and then
+       released into 100 kohm, the output common mode swung from +675 to
+       +750 mV down to -713 to -729 mV once and settled 1.34 to 2.20 us after
+       the release (0.10 to 0.47 us before). No lasting cycling was seen.
+     - high
+     - None. A slower trim, which would push the region down, failed the 20 ns
+       supply ramp at ``ss_cold`` in our runs, and a series resistor with
+       ``xct`` was not tried. The loop bench now takes margins as principal
+       values, so a loop near -360 deg at 10 Hz reads its true margin.
+     - the 5 us no-cycling runs in ``doc/opamp.rst`` (mismatch rows);
+       ``review:opamp_cm_overload`` on the pending list for a recovery row
+   * - J2
+     - With ``vt`` forced, the ``vt`` side ran out of headroom at the hot
+       corners, because ``s1`` climbed to ``nr``: it could lower the loads by
+       only 3.8 uA at ``ff_hot`` (raising them reached 9.5 to 11.2 uA
+       everywhere), while the bench's range reading at that limit was 40 %.
+     - high
+     - Fixed. The ``vt`` side now sinks from ``nr`` through a pfet and an nfet
+       mirror, so both steering drains sit near 0.9 V. Our forced-``vt`` sweep
+       of the committed version gives 9.2 to 12.4 uA each way at every corner
+       and a reading of 90 to 110 % at the ends.
+     - ``mismatch_range``, ``crossing_mismatch_range``; the range table in
+       ``doc/opamp.rst`` (slow trim)
+   * - J3
+     - Start-up: with floating inputs the cell reached its working point at
+       every corner, but at -20 C the output common mode swung to -355 to
+       -457 mV before it settled, 0.39 to 0.59 us after the ramp (0.12 to
+       0.19 us before). With the inputs held at ``vdd`` and released onto
+       their capacitors only, the cell latched before and after the change,
+       and the trim drove ``vt`` to ``vdd`` (deeper). Released into 100 kohm
+       it recovered, slowly (J1).
+     - high for the wind-up, the latch is older
+     - The trim amplifier is now enabled through ``xso`` only once ``vbpk`` is
+       down, so it cannot wind up while the second stage is still off after a
+       ramp. No clamp on ``vt``. The latch with the inputs at ``vdd`` needs the
+       integrator's reset of its op-amp inputs (D2, G4).
+     - ``startup``, ``crossing_startup``, ``crossing_startup_fast_ramp``;
+       ``review:opamp_input_cm_start`` on the pending list
+   * - J4
+     - The trim amplifier's own offset sets most of the common-mode spread
+       (sigma 4.2 to 4.3 mV at ``ss_cold`` and ``fs_hot``), and without
+       mismatch the common mode sits 3.7 to 4.5 mV high at the cold corners,
+       probably from the unequal drain voltages in the trim amplifier.
+     - medium
+     - Partly. The input pair went from 2/2 to 2/4 um. Four times the area in
+       both input pair and mirror halved the spread but failed the 20 ns ramp
+       (``doc/opamp.rst``, attempts). The systematic part stays (+1.6 mV at
+       ``tt_room``, +3.6 mV at ``ss_cold``, 1.425 V).
+     - ``mismatch_cm``, ``crossing_mismatch_cm``
+   * - J5
+     - Supply ripple to the output common mode: -37.8 to -39.4 dB at low
+       frequency (-34.8 to -37.8 dB before), but near 1 MHz -24.0 dB at
+       ``sf_cold`` against -42.7 dB before, and 1.4 to 2 dB worse at the hot
+       corners. ``vbnc`` carries the same ripple as before.
+     - low
+     - None. No row asks for supply rejection.
+     - none
+   * - J6
+     - The differential path looks unchanged in the loop bench on the
+       schematic (loop gain 63.1 to 80.3 dB, phase margin 69.5 to 84.2 deg).
+     - low
+     - None needed. Extracted, the loop gain at ``fs_hot`` moved from 66.7 to
+       64.6 dB (``doc/opamp.rst``, sign-off results).
+     - ``loop_gain``, ``phase_margin``
+   * - J7
+     - ``vbnc`` now carries ``xct``'s bottom plate, whose parasitic appears on
+       ``vbnc`` after extraction. Its settling and kick were not simulated.
+     - low
+     - None. The sign-off runs on the extracted netlist.
+     - every sign-off row
+   * - J8
+     - A forced-``vt`` DC sweep of the reviewer's at ``tt_room`` landed on a
+       false solution with the outputs below ground, because the benches'
+       guesses do not act on a DC sweep.
+     - low
+     - None needed in the sign-off benches, which use transients and
+       operating points only.
+     - none
+   * - K1
+     - With the op-amp inputs floating on the hold network's capacitors (no DC
+       path), 25 us runs after 1 us and 20 ns ramps: at ``ss_cold``, 1.425 V
+       (both ramps), ``sf_cold``, 1.5 V (1 us ramp) and ``sf_cold``, 1.425 V
+       (both ramps) both outputs swing together between about 0.02 V and the
+       supply with a period of 0.6 to 1.7 us for the whole run, and ``vt``
+       between 0.86 and 1.25 V. Every case at ``ff_hot`` and ``fs_hot`` starts
+       within 0.41 us. Before the change, one of the eight cold cases latched
+       (``sf_cold``, 1.425 V, 20 ns) and two kept a working point 12.8 and
+       18.2 mV off ``vcm``. With the trim frozen at mid-scale the fast loop
+       latched in seven of the eight, so the latch of D2 and G4 is still
+       there and the trim turns it into a cycle.
+     - high
+     - None in this change. The input pair and its replica starve when a high
+       output common mode couples the floating inputs up through cia, and the
+       op-amp cannot pull them back without a DC path. The integrator's reset
+       of its op-amp inputs must cover this, and its start-up bench must run
+       with floating inputs. Our own test at ``ss_cold``, 1.425 V, 1 us ramp
+       ends 725 mV from ``vcm`` after 10 us (12.8 mV before the change).
+     - ``tests/test_opamp_float_start.py`` (strict xfail) and
+       ``misses:opamp_float_start``; ``review:opamp_input_cm_start``
+   * - K2
+     - With the inputs held at ``vdd`` through 100 ohm for 3 us and then
+       released into 100 kohm, ``vt`` winds up to 1.42 to 1.50 V at the cold
+       corners and 1.20 to 1.35 V hot, and the outputs take 1.57 to 1.88 us
+       (cold) and 0.45 to 0.99 us (hot) to come within 10 mV. ``vbpk`` keeps its
+       working value during an overload, so the enable acts on the supply ramp
+       only. After a 20 ns ramp ``vt`` starts at 0.21 to 0.23 V at ``ss_cold``
+       and runs up to 1.44 to 1.49 V before it settles. With the inputs held
+       at ``vss`` there is no wind-up.
+     - medium
+     - None. A clamp of ``vt`` to the span it needs around ``vbnc`` was not
+       tried. The 20 ns ramp row is met at every corner it runs at.
+     - ``review:opamp_cm_overload``; ``crossing_startup_fast_ramp``
+   * - K3
+     - The common-mode return ratio has 132 to 137 dB at DC at the cold
+       corners, a 4 to 5 dB peak near 3 kHz, and a phase between -160 and
+       -178 deg from 10 kHz to 1 MHz while the gain falls from 118 to 35 dB.
+       At ``ff_hot`` and ``fs_hot`` the phase rises through +180 deg at 25 and
+       56 kHz and sits near +270 deg at the crossover, which the
+       principal-value margin reads as 86 to 89 deg. A phase that rises by
+       180 deg suggests right half-plane poles in the measured ratio, likely
+       through the input common-mode path over cia that the probe does not
+       break, so a margin read at unity gain does not settle stability there.
+       Transients at the hot corners settle.
+     - medium
+     - None. A common-mode step and overload transient with limits on
+       overshoot and settling, or a Nyquist count in the loop bench, would
+       cover it.
+     - ``review:opamp_cm_overload``
+   * - K4
+     - Under mismatch on the schematic (``mult`` set to ``m``, 30 samples) the
+       output common mode is -9.2 to +17.5 mV (mean -+ 3 sigma) at
+       ``ss_cold``, 1.425 V, -10.6 to +12.5 mV at ``fs_hot`` and -9.7 to
+       +14.2 mV at ``fs_hot``, 1.425 V, and equals ``cmo`` less ``vcm`` sample by
+       sample, so the trim amplifier's offset sets it, with a systematic
+       +3.6 mV at ``ss_cold``, 1.425 V. Every sample kept its working point,
+       the net trim current had a sigma of about 1 uA and ``vt`` - ``vbnc``
+       a sigma of 36 mV.
+     - medium
+     - None further (J4). The extracted rows leave 6.4 mV of margin at
+       ``ss_cold``, 1.425 V.
+     - ``mismatch_cm``, ``crossing_mismatch_cm``
+   * - K5
+     - ``range_pct`` follows the steering pair's split more than the net trim
+       current (correlation about -0.77 over the samples), mostly because of
+       the mismatch of the steering tails. Near mid-scale it moves about 12.5 %
+       per uA of net current, near the ends 6 to 7 %, and full scale reads 97
+       to 101 % cold and 110 to 112 % hot, because the bench's 5 uA reference
+       does not follow the cell's tails.
+     - low to medium
+     - None. The row's 50 % still stands for about half of the available
+       current at every corner (range table in ``doc/opamp.rst``). Printing the
+       net current needs a way to read it in the extracted netlist.
+     - ``mismatch_range``, ``crossing_mismatch_range``
+   * - K6
+     - The trim's range, +9.1 to +11.1 uA and -9.9 to -12.4 uA into ``nr``,
+       drives the output common mode to either rail, while mismatch needs
+       about +-3 uA at 3 sigma. At mid-scale the common mode sits 9.8 to
+       16.3 mV below ``vcm`` without mismatch. Headroom is fine at every
+       corner.
+     - low
+     - None. The range rows' 50 % limit sets the range from below, and a
+       smaller range would cut the wind-up of K1 and K2 but not end it.
+     - ``mismatch_range``
+   * - K7
+     - Supply ripple to the output common mode is flat to 100 kHz at -34.0 to
+       -40.3 dB (-34.8 to -37.6 dB before), 2 dB worse than before only at
+       ``fs_hot``, and within about 2 dB of before above 1 MHz.
+     - low
+     - None. No row asks for supply rejection.
+     - none
+   * - K8
+     - The differential path meets its rows on the schematic: loop gain
+       65.7 dB at ``fs_hot`` (63.1 dB at 1.425 V), phase margin at least
+       69.5 deg, common-mode margin at least 75.4 deg, supply 1.13 to
+       1.33 mA.
+     - information
+     - None needed.
+     - the sign-off rows
+   * - K9
+     - ``tests/test_opamp_mismatch.py`` runs seeds 1 to 10, while its comment
+       says seed 15 lands 10.1 mV off ``vcm``. A known failing case must stay
+       in as a listed miss.
+     - medium, process
+     - Fixed. Seed 15 is a test of its own, a strict xfail, and stands on the
+       pending list.
+     - ``misses:opamp_cm_mismatch_seed15``
+
+The second reviewer did not run extracted netlists, the passive or release
+corners, the settle and cmswing benches, noise, layout or LVS, or the inputs
+released from a rail with no DC path.

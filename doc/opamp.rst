@@ -9,7 +9,10 @@ Each output is compensated by Cc in series with a triode native nfet_03v3_nvt,
 whose gate is at ``vdd``, and a poly resistor. A 10 uA current sunk from ``ibias``
 is mirrored to every branch. The first-stage loads take their gate voltage from a
 scaled replica of one first-stage half, and the common-mode feedback sinks its
-correction straight from the first-stage outputs. The sizes were found from hand
+correction straight from the first-stage outputs. A slow integrating trim beside
+that fast path moves the replica's load current until the output common mode
+sits at ``vcm``, so device mismatch no longer sets the common-mode error. The
+sizes were found from hand
 calculations on ngspice operating points and from schematic scans over the
 corners, and are kept in ``sizes/opamp.toml``. The engine will size the cell in a
 later release.
@@ -60,6 +63,19 @@ error pair, vcm side      xe1p, xe1n             8 um x 2     1.0
 error pair, sense side    xe2                    8 um x 4     1.0
 error-pair tail           xet                    3.8 um x 3   0.5
 error-pair dump diode     xpd                    2 um x 1     0.5
+trim amplifier inputs     xi1, xi2               2 um x 1     4.0
+trim amplifier mirror     xil1, xil2             0.6 um x 1   4.0
+trim amplifier tail       xit                    0.42 um x 1  1.0
+trim capacitor            xct                    22 (MIM)     22
+trim enable switch        xso                    2 um x 1     0.5
+trim amplifier bias       xpto, xnbo             2 um x 1     1.0, 0.5
+steering pair             xs1, xs2               4 um x 2     0.5
+steering tails            xts1, xts2             2 um x 2     0.5
+steering bias             xptb, xnbt             10 um x 1,   1.0, 0.5
+                                                 2 um x 4
+steering resistor         xrs                    high_po 0.35 30
+steering mirrors, pfet    xpm1 to xpm4           5 um x 4     1.0
+steering mirror, nfet     xnm1, xnm2             2 um x 2     0.5
 ========================= ====================== ============ ==========
 
 The Miller capacitors come to 0.43 pF (ngspice AC on the kit model at the typical
@@ -72,7 +88,10 @@ common-mode feedforward capacitors to about 40 fF.
 The pfet current sources are built from one unit (10 um by 1 um, 10 uA), so the
 tail carries 280 uA, the replica 20 uA and each second-stage branch 460 uA at the
 typical corner. The loads sink 125 uA of each 140 uA first-stage branch, and the
-error pair sinks the rest, about 14 uA from each side.
+error pair sinks the rest, about 14 uA from each side. The pfet-cascode bias
+branch (``xpbk``, ``xnbk``) has four fingers and 40 uA, and the trim takes 10 uA
+for its steering bias, 10 uA in its two tails, 2 uA for its amplifier's bias and
+about 0.2 uA in the amplifier itself.
 
 Why the stack looks like this
 -----------------------------
@@ -462,10 +481,11 @@ the correction from ``o1`` directly.
 Mismatch
 ~~~~~~~~
 
-The loop is still proportional, so a mismatch between the replica and the main
-loads moves the output common mode in the same way that the corners used to. The
-replica load ``xnlr`` is a single small device, and its spread dominates. With
-mismatch the output common mode is far outside 10 mV:
+The fast loop alone is proportional, so a mismatch between the replica and the
+main loads moves the output common mode in the same way that the corners used
+to. The replica load ``xnlr`` is a single small device, and its spread dominates.
+Before the slow trim (below), the output common mode with mismatch was far
+outside 10 mV:
 
 ================================ ======= ======= ==============
 run                              samples at a    others (mV)
@@ -482,9 +502,10 @@ tt_room``. The schematic runs are ``tests/test_opamp_mismatch.py`` (a DC servo, 
 fixed seeds), the last one on the first cell's netlist (commit d19bd9c).
 
 The first cell was no better. The fix needs DC gain ahead of the point where the
-load currents disagree, for example a slow integrating trim of ``nr`` beside the
-present fast path, with the current range to cover at least four sigma. The
-schematic test sets ``mult`` equal to ``m``, because the kit scales a device's
+load currents disagree, which the slow trim of ``nr`` provides. With it the same
+test's ten seeds lie from -6.6 to +8.0 mV, and seeds 1 to 20 give a sigma of
+4.3 mV with one seed (15) at 10.1 mV (commit 8024475). The schematic test sets
+``mult`` equal to ``m``, because the kit scales a device's
 mismatch by its ``mult`` and the netlist writes fingers as ``m``. Extracted
 netlists have one device per finger and need no such change.
 
@@ -506,6 +527,15 @@ inside the segments of the sense resistors and ``cmo`` at 13.9 V, and never left
 it. The kit's xhigh_po model has a voltage-dependent body whose resistance turns
 negative at tens of volts, which gives the solver such false solutions. The same
 sample started from the powered-off state reads -3.2 mV.
+
+With the slow trim the other benches met the same trap. One settle run at
+``fs_hot`` solved its operating point with ``cmo`` near -7e14 V, and loop runs at
+``ss_cold`` overflowed inside the xhigh_po model on the way to a solution, which
+voids the run. The loop, settle and cmswing benches therefore give the solver
+``.nodeset`` guesses of ``cmo`` at ``vcm`` and ``vt`` at 1.0 V, which it drops
+once it has converged. The loop bench also takes each phase margin as its
+principal value, because the trim's integrator puts the common-mode loop near
+-360 deg at 10 Hz at the hot corners, and the margin read 449 deg there before.
 
 The rows are our own, each with 30 fixed-seed samples at ``tt_room`` and again at
 ``ss_cold`` with the supply at 1.425 V (``crossing_mismatch_...``):
@@ -541,93 +571,163 @@ mode 53 mV high takes the last of the upward margin. 20 mV at 3 sigma leaves
 33 mV for the cascode's gain to fall off near its edge and for the output's
 share of the differential offset, so the limit stays at 20 mV.
 
-The present cell fails all of these rows, and they stand on the pending list.
-The CI form's run on commit eea06af (design files of commit 75050fd) gives:
+Before the trim the cell failed all of these rows. The CI form's run on commit
+eea06af (design files of commit 75050fd) gave 15 of 30 samples within 50 mV at
+both corners, a common mode of -644 to +682 mV (mean -+ 3 sigma) at ``tt_room``
+and -668 to +724 mV at ``ss_cold`` and 1.425 V, with three samples at or near a
+rail at each.
 
-======================== ======= ========== ================== ================
-corner                   samples within     common mode,       input offset,
-                                 50 mV      mean -+ 3 sigma    mean -+ 3 sigma
-                                            (mV)               (mV)
-======================== ======= ========== ================== ================
-tt_room                  30      15         -644 to +682       -9.0 to +9.5
-ss_cold, 1.425 V         30      15         -668 to +724       -9.0 to +9.3
-======================== ======= ========== ================== ================
+With the trim (below) every row is met. The figures are from the CI form's run
+of ``signoff run signoff/opamp.toml`` on commit 8024475, and the release form
+runs the same samples and gives the same figures. The range share is the
+bench's reading of the steering resistor's drop against a kit resistor of the
+same length at 5 uA, 100 % when the whole of both tails runs through one side.
 
-At ``tt_room`` three samples sit at or near a rail (-722, +500 and +749 mV) and
-the others lie from -92 to +142 mV. At ``ss_cold`` and 1.425 V three sit at a
-rail (-727, +675 and +675 mV) and the others lie from -102 to +223 mV. The input
-offset at ``tt_room`` is the stretch row's figure, and the one at ``ss_cold``
-comes from the same samples' logs. The table repeats in the release form's run
-of commit eea06af, whose samples are the same. The operating point alone
-(``.op``) was not run on these samples.
+======================== ======= ======= ============= ================ ============= ================
+corner                   samples at a    common mode,  common mode,     range share,  input offset,
+                                 rail    least and     mean -+ 3 sigma  mean -+ 3     mean -+ 3 sigma
+                                         greatest (mV) (mV)             sigma (%)     (mV)
+======================== ======= ======= ============= ================ ============= ================
+tt_room                  30      0       -5.0, +6.3    -9.8 to +11.0    -38 to +30    -7.8 to +9.7
+ss_cold, 1.425 V         30      0       -3.4, +8.2    -8.5 to +13.6    -39 to +32    -7.8 to +9.6
+======================== ======= ======= ============= ================ ============= ================
 
-Slow trim study
-~~~~~~~~~~~~~~~
+The mean is +0.6 mV at ``tt_room`` and +2.6 mV at ``ss_cold``. Without
+mismatch the trim leaves +1.6 mV and +3.6 mV, a systematic offset of the trim
+amplifier, whose input pair sits at unequal drain voltages (``ia`` against
+``vt``). The spread (sigma 3.5 and 3.7 mV) is mostly the trim amplifier's own
+mismatch. On the schematic, four times the area in both its input pair and its
+mirror took the sigma from 4.7 to 2.6 mV, but those larger devices spoiled the
+fast-ramp start-up (attempts below). The input offset at ``tt_room`` is the
+stretch row's figure, and the one at ``ss_cold`` comes from the same samples'
+logs.
 
-We tried a slow, bounded trim of the loads beside the fast path, first on the
-schematic and then drawn, extracted and signed off. It did not go into the cell,
-and this section keeps what we learned for the next attempt. The figures are
-from our own schematic decks and from ``signoff run`` in the CI form on drawn
-versions that were not committed.
+We ran the operating point alone (``.op``, with the supply at its final value,
+no solver guesses) on the same 60 samples, from copies of the bench's run
+folders. It agrees with the ramp in every sample: no sample at a rail, and the
+common mode and the range share within 0.01 mV and 0.01 % of the ramp's
+reading at 1.5 us.
 
-The trim integrates ``cmo`` - ``vcm`` with a small five-transistor amplifier (nfet
-inputs 2/2 um, pfet mirror 0.6/4 um, about 0.7 uA tail) onto a node ``vt`` with
-about 1 pF of MIM capacitance. ``vt`` drives one side of an nfet steering pair
-(4/0.5 um x 2) whose other gate is on ``vcm``. Each side has a 5 uA tail and a
-resistor of about 80 kohm joins the sources, which gives ``vt`` a linear range
-of about +-0.4 V. One side sinks its current from the replica and a pfet mirror
-returns the other side's current to the same node, so the net trim current is
-zero at mid-scale and bounded to +-10 uA. One uA out of the replica moves the
-current that the loads sink from ``o1`` by about 14 uA. The pfet cascode bias
-branch (``xpbk``, ``xnbk``) ran at four times its current, because with one
-finger ``vbpk`` took about 0.5 us to come down after a fast ramp, the outputs sat
-low meanwhile and the trim wound up.
+The trim's time constant is roughly 200 ns, from the 1 pF capacitor, about
+3 uS in the trim amplifier and about 1.9 V of output common mode per volt of
+``vt`` (the steering's 38 uS, times 12.5 at the loads, over the error pair's
+0.24 mS).
+To see that it does not cycle we ran the same 60 samples and both corners
+without mismatch for 5 us (copies of the run folders, 2 ns step). From 3 us to
+5 us the output common mode moved by at most 0.2 uV peak to peak in any sample
+and ``vt`` by at most 1 uV. Between 1.5 us and 5 us the common mode moved by
+at most 10 uV, so the bench's reading at 1.5 us is settled.
 
-=================================== ================== ==================
-figure                              without the trim   with the trim
-=================================== ================== ==================
-schematic, 30 seeds at tt, 3 sigma  4 at a rail        no rail, 12.1 mV
-schematic, 30 seeds at ss, 1.425 V  6 at a rail        no rail, 12.2 mV
-extracted, tt_room, mean -+ 3 sigma -644 to +682 mV    -13.5 to +12.9 mV
-extracted, ss_cold, 1.425 V         -668 to +724 mV    -12.1 to +15.5 mV
-extracted, trim share at 3 sigma    none               -36 to +41 %
-CM phase margin, sf_cold, both low  81.7 deg           81.4 deg
-crossing CM phase margin, sf_cold   77.5 deg           76.5 deg
-loop gain, fs_hot                   66.7 dB            64.6 dB
-settling, fs_hot, both high         9.74 ns            10.33 ns
-supply current, fs_hot              1.258 mA           1.305 mA
-=================================== ================== ==================
+Slow trim
+~~~~~~~~~
 
-The extracted column is the version with the trim current taken from ``nr`` and
-the steering resistor in high_po, and the schematic rows are the same version
-with a 14 um xhigh_po steering resistor. Settling at ``fs_hot`` with both passives high
-went over the 10 ns row, which is why the trim did not land. With the steering
-disconnected from ``nr`` in the extracted netlist the same case gave 10.07 ns, so
-about 0.3 ns comes from the redrawn layout and about 0.3 ns from the trim itself.
-Taking the trim current from ``br`` under the replica's cascode instead brought
-settling back to 9.74 ns and the crossing's common-mode margin up to 86.3 deg,
-but then the 20 ns ramp at ``ss_cold`` failed to start and 3 and 2 samples lost
-their working point in the two mismatch rows. We did not find out why in the
-time we had.
+The proportional loop leaves every microampere of load mismatch as a few
+millivolts of output common mode, so the cell now has a slow, integrating trim
+beside it. The trim compares ``cmo`` with ``vcm`` and moves the replica's load
+node ``nr`` until the two agree. The loads follow ``nr``, so the error pair ends
+up balanced in every sample, and what is left of the common-mode error is the
+trim amplifier's own offset.
 
-Two more things came out of the attempts. The steering resistor must not be
-xhigh_po: one loop-bench solve at ``fs_hot`` and 1.425 V landed with 14 V across a
-14 um xhigh_po resistor and the amplifier dead (loop gain -112 dB). A top-up
-current that fed the replica's tail instead of a mirror cost 13.6 deg of
-extracted common-mode margin at ``sf_cold`` with both passives low. On the
-schematic it cost 9 deg, and feeding the same current into ``nr`` gave back 3 deg
-of it but made the 20 ns ramp fail at ``sf_cold``.
+The trim amplifier is a five-transistor OTA (nfet inputs ``xi1`` on ``cmo`` and
+``xi2`` on ``vcm``, 2/4 um, pfet mirror 0.6/4 um, about 0.2 uA in ``xit``). Its
+output ``vt`` carries one MIM capacitor ``xct`` of about 1 pF to ``vbnc``. ``vt``
+drives one gate of a steering pair (``xs1``, ``xs2``), whose other gate is on
+``vbnc``. Each side has a 5 uA tail, and a 30 um high_po resistor (about 30 kohm)
+joins the sources ``s1`` and ``s2``, so ``vt`` has a linear range of about
++-0.15 V. The ``vbnc`` side returns its current into ``nr`` through a pfet
+mirror, and the ``vt`` side sinks its current from ``nr`` through a pfet and
+then an nfet mirror, so both steering drains sit at pfet diodes near 0.9 V. The
+net current into ``nr`` is zero at mid-scale and bounded to about +-10 uA, and
+one microampere at ``nr`` moves the loads' current by about 12.5 uA. When ``cmo``
+rises, ``vt`` rises, the ``vt`` side sinks more from ``nr``, the loads sink less
+from ``o1``, ``o1`` rises and the outputs come down.
 
-The design review of the ``nr`` version (findings H1 to H5 in
-``doc/design_review.rst``) showed more that the next attempt must answer. With
-floating inputs the cell still latches at -20 C and the trim drives ``vt`` to
-the rail, which makes the latch deeper. With the inputs held at ``vdd`` and then
-released the trim winds up and recovery takes 1.2 to 1.4 us. The capacitor from
-``vt`` to ``vdd`` puts half of any supply ripple on ``vt``, so supply ripple
-reaches the output common mode at about 0 dB from 1 to 20 MHz. The steering
-sources sit only about 0.15 V above ground at ``ss_cold``, so one side runs out
-before the resistor carries its full drop, and the range figure read from that
-drop understates the share in use (27 % printed against 44 % from the currents).
+Three details came from the attempts below. The capacitor returns to ``vbnc``,
+which rises with the supply, so ``vt`` starts near mid-scale after a ramp
+without a path to ``vdd`` and the steering sees supply ripple on ``vt`` and
+``vbnc`` alike. The trim amplifier takes its tail bias through ``xso``, a pfet
+switch whose gate is ``vbpk``. Until ``vbpk`` has come down after a supply ramp,
+the second stage cannot work, the outputs sit low and an enabled trim would wind
+``vt`` away from mid-scale. ``xpbk`` and ``xnbk`` have four fingers for the same
+reason, so that ``vbpk`` comes down sooner. Last, ``xso`` and its mirror sit
+beside ``xpbk`` in the layout's first row. With ``xso`` in the trim's own rows,
+a ``vbpk`` trunk crossed ``inp``'s track (7.3 fF to ``inp`` against
+0.5 fF to ``inn``). ``vbpk`` takes a kick from the output step, and the
+asymmetric coupling left a slow differential tail that took settling at
+``fs_hot`` with both passives high to 10.62 ns, and to 12.76 ns at 1.425 V.
+
+The steering range at each corner comes from a schematic deck of our own (not
+committed), which takes the bias, steering and mirror instances from
+``netlist/opamp.spice`` of this commit, holds ``nr`` at 0.64 V (0.60 V at
+``ff_hot``) and sweeps ``vt``. The reading is what the mismatch bench prints at
+each end (the steering resistor's drop over a kit resistor of the same length
+at 5 uA), so at the cold corners the bench understates the share in use by at
+most a tenth.
+
+=============== ======= ============ ============ =========== ===============
+corner          vdd (V) sourcing     sinking      at          reading at the
+                        into nr (uA) from nr (uA) mid-scale   ends (%)
+                                                  (uA)
+=============== ======= ============ ============ =========== ===============
+tt_room         1.5     10.3         11.5         -0.18       -95, +106
+ss_cold         1.425   9.3          10.0         -0.07       -90, +98
+sf_cold         1.425   9.2          10.1         -0.24       -90, +97
+ff_hot          1.425   10.9         12.1         -0.20       -99, +109
+ff_hot          1.5     11.2         12.4         -0.20       -100, +110
+fs_hot          1.425   10.9         11.7         -0.14       -99, +106
+=============== ======= ============ ============ =========== ===============
+
+The slow path crosses the fast one near 1 MHz, about twenty times below the
+common-mode crossover, so it costs little common-mode phase margin. Below that
+the loop is conditionally stable: the design review of an earlier version
+(finding J1) saw the common-mode phase at -174 to -175 deg from 10 kHz to
+300 kHz with 70 to 110 dB of gain. An overload that rails the outputs for
+microseconds therefore overshoots once before it settles, and we found no
+lasting cycling in any run (no-cycling runs below, and the review's overload
+runs). A slower trim would push the region down but wind up for longer, and a
+faster one would cost common-mode margin and bring a slow common-mode tail into
+the settling window.
+
+Two weaknesses remain (``doc/design_review.rst``, K1 to K3). With the op-amp
+inputs floating on their capacitors and no DC path, a high output common mode
+couples the inputs up, the input pair and its replica starve, and the fast loop
+latches at the cold corners, as before the trim. With the trim the latch turns
+into a cycle between the rails: ``tests/test_opamp_float_start.py`` ends 725 mV
+from ``vcm`` at ``ss_cold``, 1.425 V (12.8 mV before the trim). The integrator
+must therefore reset its op-amp inputs at power-up. After the inputs are held
+at ``vdd`` for microseconds, the trim winds up to the supply and recovery takes
+up to 1.9 us at -20 C. Both stand on the pending list.
+
+Attempts before this one
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trim that was drawn and signed off, in the previous version of this
+note, steered an nfet pair with a 1 pF pair of capacitors from ``vt`` to ``vdd``
+and ``vss``, an 80 kohm steering resistor and the ``vt`` side sinking from ``nr``
+directly. It met the
+mismatch rows, but settling at ``fs_hot`` with both passives high came to
+10.33 ns, its floating-input start-up latched deeper, supply ripple reached the
+output common mode at about 0 dB, and its range figure understated the share in
+use (design review H1 to H5). In this round the following versions were
+simulated on the schematic and then extracted. The figures are from
+``signoff sim`` and ``signoff run`` in the CI form on drawn versions that were not
+committed.
+
+- Capacitor to ``vbnc``, steering reference ``vbnc``, 50 kohm resistor and the
+  ``vt`` side on ``nr`` directly: every row met once extracted, but a second
+  drawing gave 22.5 mV of common mode at ``ss_cold``, 1.425 V, and the design
+  review (J2) found that the ``vt`` side lost its headroom at the hot corners,
+  where it could lower the loads by only 3.8 uA while the bench's reading
+  showed 40 %.
+- The same with larger trim amplifier devices (4/4 um inputs or 1.2/8 um
+  mirror): the offset fell from 4.7 to 2.6 mV sigma, but the 20 ns supply ramp
+  at ``ss_cold`` no longer came into the band in time, because the larger gates
+  coupled the fast swing of ``cmo`` into the amplifier during start-up.
+- The trim amplifier's bias taken from ``vbpk`` alone (a pfet on ``vbpk`` as
+  the current source): at ``ss_cold`` and 1.425 V ``xnbk`` runs near triode and
+  the trim was too weak, so one mismatch sample lost its working point.
+- A stiffer ``vbnc`` (four times the current in its branch): start-up was
+  faster, but the common-mode phase margin fell by 2 deg on the schematic.
 
 Low-supply crossings
 --------------------
@@ -642,49 +742,51 @@ start-up row at ``ss_cold`` and ``sf_cold``. ``sf_cold`` had no working point at
 1.425 V before the replica bias and now starts up like the other corners.
 
 The figures are the worst over the four networks, extracted, from the release
-form's run on commit 66696b0 (``make signoff-release``).
+form's run on commit 8024475 (``make signoff-release``).
 
 ========== ========= ========= ========= ========= ======= =======
 corner     loop gain PM        PM, CM    settling  supply  started
            (dB)      (deg)     (deg)     (ns)      (mA)
 ========== ========= ========= ========= ========= ======= =======
-ss_cold    80.8      72.6      81.4      5.72      1.112   1
-sf_cold    79.7      72.0      77.5      5.94      1.073   1
-ff_hot     69.5      72.5      88.9      7.14      1.227   1
-fs_hot     63.7      75.1      88.6      6.25      1.251   1
+ss_cold    73.5      72.5      83.8      5.76      1.170   1
+sf_cold    73.0      71.9      78.7      5.96      1.130   1
+ff_hot     66.8      72.4      91.9      7.28      1.292   1
+fs_hot     62.1      75.0      91.8      6.39      1.316   1
 ========== ========= ========= ========= ========= ======= =======
 
-The loop gain at ``fs_hot`` and 1.425 V was 58.6 dB before the pfet cascodes grew
-and is now 63.7 dB, 3.7 dB over the row.
+The loop gain at ``fs_hot`` and 1.425 V was 58.6 dB before the pfet cascodes
+grew, 63.7 dB before the slow trim and is now 62.1 dB, 2.1 dB over the row.
+Before the trim (release form, commit 66696b0) the table read 80.8, 79.7, 69.5
+and 63.7 dB of loop gain, 81.4, 77.5, 88.9 and 88.6 deg of common-mode margin
+and 1.112 to 1.251 mA.
 
 With the supply at 1.425 V and the resistors and MIM capacitors at their corners
-as well, settling is slowest at ``fs_hot`` with both high, 10.07 ns against the
-10 ns row. The row ``crossing_settling_passive`` holds this case. It is not met
-and stands on the pending list. The bench network keeps its sized values while
-the MIM corner moves Cc, which makes the bench harder than the integrator, whose
-network capacitors move with the same corner (see the passive corners below).
-The loop figures of the same three cases come from ``signoff sim
-signoff/opamp.toml -D form=release loop settle startup --at vdd=1.425`` on commit
-88577c0, and the settling figures from the release form's run.
+as well, settling is slowest at ``fs_hot`` with both high. The row
+``crossing_settling_passive`` holds this case, and it is now met with 9.71 ns
+(10.07 ns before the trim, when it stood on the pending list). The bench network
+keeps its sized values while the MIM corner moves Cc, which makes the bench
+harder than the integrator, whose network capacitors move with the same corner
+(see the passive corners below). The release form's run gives for the three
+passive cases at 1.425 V:
 
-================= ========= ========= ========= ========= =======
-corner at 1.425 V loop gain PM        PM, CM    settling  started
-                  (dB)      (deg)     (deg)     (ns)
-================= ========= ========= ========= ========= =======
-ff_hot_rlo_clo    69.1      68.0      87.1      8.80      1
-sf_cold_rlo_clo   78.9      67.3      74.4      6.99      1
-fs_hot_rhi_chi    64.0      78.8      89.9      10.07     1
-================= ========= ========= ========= ========= =======
+================= =========
+corner at 1.425 V settling
+                  (ns)
+================= =========
+ff_hot_rlo_clo    8.58
+sf_cold_rlo_clo   7.11
+fs_hot_rhi_chi    9.71
+================= =========
 
 ``crossing_startup_fast_ramp`` runs the same start-up bench at the four extremes
 with a 20 ns supply ramp and the run cut to 1.02 us, so both outputs must stay
 within 10 mV of ``vcm`` from 0.8 us to 1 us after the ramp. It came from the
-design review of the common-mode feedforward (finding G3). All four corners pass
-(``signoff sim signoff/opamp.toml startup --at vdd=1.425 --at tramp=20n --at
-tend=1.02u`` on commit 75050fd), and ``ss_cold`` is the closest. There ``outn``
-is 9.6 mV over ``vcm`` when the window opens, and our own start-up deck on the
-same extracted netlist puts the outputs inside the band for good 810 ns after
-the ramp starts (785 ns at ``sf_cold``), 10 ns before the window opens.
+design review of the common-mode feedforward (finding G3). All four corners
+pass in the release form's run on commit 8024475. Rerunning its decks with the
+outputs written out, both outputs are inside the band for good 782 ns after the
+ramp starts at ``ss_cold``, 800 ns at ``sf_cold``, 406 ns at ``ff_hot`` and
+382 ns at ``fs_hot``, against the window's 820 ns. Before the trim the two cold
+corners came in at 810 and 785 ns.
 
 Passive corners
 ---------------
@@ -732,7 +834,17 @@ The release form keeps the three closest cases: both low at ``sf_cold`` and at
 ``ff_hot``, and both high at ``fs_hot``. The CI form keeps the two that hold a
 row's worst figure, both low at ``sf_cold`` (phase margin) and both high at
 ``fs_hot`` (settling, and the catch of ``miller_shrink``). The other seven ran
-once, in the runs above.
+once, in the runs above, and were not rerun with the slow trim. With the trim
+the release form's run on commit 8024475 gives for the three it keeps:
+
+================= ========= ========= ========= ========= =======
+corner            loop gain PM        PM, CM    settling  started
+                  (dB)      (deg)     (deg)     (ns)
+================= ========= ========= ========= ========= =======
+ff_hot_rlo_clo    68.1      67.6      90.9      7.88      1
+sf_cold_rlo_clo   73.4      65.8      84.4      6.98      1
+fs_hot_rhi_chi    64.9      78.4      93.1      9.50      1
+================= ========= ========= ========= ========= =======
 
 Faults
 ------
@@ -746,29 +858,30 @@ larger branch puts a pole 1/(Rz C1) near the crossover. ``pair_drain_short`` add
 a metal bar between o1p and o1n in the layout generator. LVS must fail.
 
 Both faults run in each form. The table gives the extracted phase margin under
-``miller_shrink`` (the worst of the four networks, which is the hold network
-wherever the fault is caught) at every corner of the CI form, from the CI form's
-run on commit 88577c0, and the three lowest corners that only the release form
-runs, from its run on commit 66696b0. The CI form catches the fault at
-``fs_hot`` with both passives high, 7.9 deg under the row, so that corner stays
-in the CI form. At ``fs_hot`` alone the margin is only 0.4 deg under the row.
-``pair_drain_short`` fails LVS in both forms (15 nfet_01v8_lvt in the layout
-against 16 in the schematic, and o1p and o1n merged).
+``miller_shrink`` (the worst of the four networks) at every corner of the CI
+form and at the three lowest corners that only the release form runs, from the
+CI and release forms' runs on commit 8024475. The CI form catches the fault at
+``fs_hot`` with both passives high, 6.5 deg under the row, so that corner stays
+in the CI form. ``pair_drain_short`` fails LVS in both forms (26 nfet_01v8_lvt
+in the layout against 27 in the schematic, and o1p and o1n merged). Before the
+slow trim (commit 88577c0 for the CI form, 66696b0 for the release form) the
+same corners gave 52.05, 59.63, 64.89, 76.35, 82.02, 85.18, 85.21, 41.77, 50.13
+and 61.52 deg.
 
-================= ====== =========
-corner            form   PM (deg)
-================= ====== =========
-fs_hot_rhi_chi    CI     52.05
-fs_hot            CI     59.63
-ss_cold           CI     64.89
-sf_cold_rlo_clo   CI     76.35
-sf_cold           CI     82.02
-tt_room           CI     85.18
-ff_hot            CI     85.21
-ss_hot            release 41.77
-ss_room           release 50.13
-fs_room           release 61.52
-================= ====== =========
+================= ======= =========
+corner            form    PM (deg)
+================= ======= =========
+fs_hot_rhi_chi    CI      53.46
+fs_hot            CI      61.61
+ss_cold           CI      66.60
+sf_cold_rlo_clo   CI      76.20
+sf_cold           CI      81.89
+tt_room           CI      85.02
+ff_hot            CI      85.08
+ss_hot            release 42.49
+ss_room           release 51.13
+fs_room           release 63.49
+================= ======= =========
 
 Layout
 ------
@@ -781,8 +894,11 @@ cell. From the bottom, the rows hold the pfet sources with the tail, the bias
 pfets and the replica pair (two rows), the pfet cascodes, the pfet cascodes'
 last third beside the input pair, the Miller capacitors with the nulling
 branches and the nfet cascodes, the nfet sources and loads with the error pair's
-``vcm`` halves, and last the sense network with the feedforward capacitors,
-``xe2`` and its tail. The cell is 123.4 um by 155.0 um.
+``vcm`` halves, the sense network with the feedforward capacitors, ``xe2`` and
+its tail, and last the slow trim in two rows of its own (its capacitor, nfets
+and steering resistor, then its pfets). The trim's enable switch and its
+mirror sit beside ``xpbk`` in the first row. The cell is 126.9 um by 216.8 um
+(123.4 um by 155.0 um before the trim).
 
 The input pair is one diffusion. A dummy finger sits at each end, then groups of
 six fingers in the order xp1, xp2, xp2, xp1. Every group begins and ends on a
@@ -845,47 +961,61 @@ Sign-off results
 ----------------
 
 These are the extracted figures of the release form (``make signoff-release``)
-on commit 66696b0 over the 15 corners of the specification and the 1.425 V
-crossings, beside those of commit 1dc1bfb (the margin work before the common-mode
-feedforward), commit 829babe (the cell before the margin work) and the first cell
-(commit b3fffdb). The passive corners are in their own section. The design files
-of commit 66696b0 are those of commit 75050fd, and only the benches were
-shortened (see bench length below), so the figures are those of 75050fd but for
-settling, which the shorter bench gives 4 ps lower. The CI form of the same
-commit gives the same worst figure for every row (``make test`` in a clean
-clone).
+on commit 8024475, the worst over the 15 corners of the specification, the
+three passive corners and the 1.425 V crossings, and it ends in SIGNOFF PASS.
+The CI form of the same commit gives the same worst figure for every row that it
+runs. Beside them stand the figures before the slow trim (release form, commit
+66696b0, passive corners included; the design files of commit 75050fd) and
+those of the first cell (commit b3fffdb, 15 corners only).
 
-============================== ========= ============= ============= ============= ============ =========
-row                            limit     worst         1dc1bfb       829babe       first cell   margin
-============================== ========= ============= ============= ============= ============ =========
-loop gain                      >= 60 dB  66.7 fs_hot   68.1 fs_hot   61.9 fs_hot   61.1 fs_hot  6.7 dB
-phase margin                   >= 60 deg 70.9 sf_hot   70.9 sf_cold  69.7 sf_cold  69.6 sf_cold 10.9 deg
-common-mode phase margin       >= 60 deg 83.9 sf_cold  80.3 sf_cold  82.2 sf_cold  62.5 sf_cold 23.9 deg
-settling, 0.4 V to 0.1 %       <= 10 ns  6.75 fs_hot   6.77 sf_hot   9.41 fs_hot   9.42 fs_hot  3.25 ns
-supply current                 <= 2.0 mA 1.258 fs_hot  1.258 fs_hot  1.277 fs_hot  1.28 fs_hot  0.742 mA
-start-up (1 or 0)              >= 1      1             1             1             0            met
-cm_swing (own row)             10 mV     0.014 fs_hot  0.012 fs_hot  0.016 fs_hot  0.015 sf_hot 9.99 mV
-crossing_startup               >= 1      1             1             1             none         met
-crossing_startup_fast_ramp     >= 1      1             none          none          none         met
-crossing_loop_gain             >= 60 dB  63.7 fs_hot   64.8 fs_hot   58.6 fs_hot   none         3.7 dB
-crossing_settling              <= 10 ns  7.14 ff_hot   7.23 ff_hot   not run       none         2.86 ns
-crossing_phase_margin          >= 60 deg 72.0 sf_cold  72.1 sf_cold  71.2 sf_cold  none         12.0 deg
-crossing_phase_margin_cm       >= 60 deg 77.5 sf_cold  74.1 sf_cold  76.3 sf_cold  none         17.5 deg
-crossing_settling_passive      <= 10 ns  10.07 fs_hot  not run       not run       none         open
-area (stretch)                 none      19199 um2     19109 um2     17113 um2     14284 um2    measured
-============================== ========= ============= ============= ============= ============ =========
+============================== ========= ============= ================ ============ =========
+row                            limit     worst now     before the trim  first cell   margin
+============================== ========= ============= ================ ============ =========
+loop gain                      >= 60 dB  64.6 fs_hot   66.7 fs_hot      61.1 fs_hot  4.6 dB
+phase margin                   >= 60 deg 65.8 sf_cold, 66.0 sf_cold,    69.6 sf_cold 5.8 deg
+                                         both low      both low
+common-mode phase margin       >= 60 deg 84.4 sf_cold, 81.7 sf_cold,    62.5 sf_cold 24.4 deg
+                                         both low      both low
+settling, 0.4 V to 0.1 %       <= 10 ns  9.50 fs_hot,  9.74 fs_hot,     9.42 fs_hot  0.50 ns
+                                         both high     both high
+supply current                 <= 2.0 mA 1.324 fs_hot  1.258 fs_hot     1.28 fs_hot  0.676 mA
+start-up (1 or 0)              >= 1      1             1                0            met
+cm_swing (own row)             10 mV     0.008         0.014            0.015        9.99 mV
+crossing_startup               >= 1      1             1                none         met
+crossing_startup_fast_ramp     >= 1      1             1                none         met
+crossing_loop_gain             >= 60 dB  62.1 fs_hot   63.7 fs_hot      none         2.1 dB
+crossing_settling              <= 10 ns  7.28 ff_hot   7.14 ff_hot      none         2.72 ns
+crossing_phase_margin          >= 60 deg 71.9 sf_cold  72.0 sf_cold     none         11.9 deg
+crossing_phase_margin_cm       >= 60 deg 78.7 sf_cold  77.5 sf_cold     none         18.7 deg
+crossing_settling_passive      <= 10 ns  9.71 fs_hot,  10.07 fs_hot,    none         0.29 ns
+                                         both high     both high
+mismatch_alive                 every     30 of 30      15 of 30         none         met
+mismatch_cm                    +-20 mV   -9.8 to +11.0 -644 to +682     none         9.0 mV
+mismatch_range                 +-50 %    -38 to +30    none             none         12 %
+crossing_mismatch_alive        every     30 of 30      15 of 30         none         met
+crossing_mismatch_cm           +-20 mV   -8.5 to +13.6 -668 to +724     none         6.4 mV
+crossing_mismatch_range        +-50 %    -39 to +32    none             none         11 %
+mismatch_offset (stretch)      none      -7.8 to +9.7  -9.0 to +9.5     none         measured
+area (stretch)                 none      27593 um2     19199 um2        14284 um2    measured
+============================== ========= ============= ================ ============ =========
 
-Every row with a limit is at least as good as at commit 829babe, where the margin
-work began.
-Against commit 1dc1bfb the common-mode phase margins are 3.6 and 3.4 deg higher,
-and the loop gain is 1.4 dB lower at ``fs_hot`` and 1.1 dB lower at its 1.425 V
-crossing, which is the cost of the 70 um sense resistors. Loop gain and settling
-keep the margins we aimed at, 3 dB and 1 ns, at every corner of the
-specification and at the crossings. Over the passive corners the closest cases
-are 9.74 ns of settling at ``fs_hot`` with both high and 66.0 deg of phase margin
-at ``sf_cold`` with both low. ``crossing_settling_passive`` is the same
-``fs_hot`` case at 1.425 V (low-supply crossings above), and it is the one row
-not met.
+The mismatch figures before the trim come from commit eea06af (design files of
+commit 75050fd), and ``crossing_settling_passive`` before the trim from
+``signoff sim`` on commit 88577c0.
+
+The trim trades some figures. The loop gain at ``fs_hot`` is 2.0 dB lower at
+1.5 V and 1.6 dB lower at 1.425 V, the supply current is 66 uA higher (40 uA in
+the trim, 30 uA more in the ``vbpk`` branch), and the differential phase margin
+is 0.1 deg lower. On the schematic the loop gain at ``fs_hot`` is the same with
+and without the trim (65.72 and 65.74 dB). With every extracted capacitance
+removed, the cell before the trim and an earlier drawing of it gave 69.86 and
+69.84 dB in the hold network at ``fs_hot``, against 70.36 and 69.18 dB with the
+capacitances. So the loss comes from the extracted capacitances of the new
+layout. We have not found which; in the
+drawings of this round the same figure moved between 64.6 and 66.7 dB as the
+trim's rows changed. Settling, the common-mode margins and
+``crossing_settling_passive`` came out better, the last because the vbpk trunk
+no longer couples into ``inp`` (slow trim, above).
 
 Wire resistance
 ---------------

@@ -115,10 +115,10 @@ set tail {d tail g ibias s vdd}
 set cascode_p {d outp g vbpk s dp}
 set cascode_n {d outn g vbpk s dn}
 
-# The slow trim takes two rows below the amplifier, its nfets, resistor and
+# The slow trim takes two rows above the amplifier, its nfets, resistor and
 # capacitor and then its pfets, so the amplifier's rows and channels keep
 # their places and the integrator node vt runs nowhere near the inputs. The
-# trim amplifier's enable pair sits beside xpbk, because a vbpk trunk down to
+# trim amplifier's enable pair sits beside xpbk, because a vbpk trunk up to
 # the trim rows crossed inp and coupled the cascode bias's kick into it.
 # Each column of the two stages is stacked so that a row's drains meet the
 # next row's sources in the channel between them: sources and tail, then

@@ -71,3 +71,12 @@ def test_common_mode_within_band_under_mismatch(tmp_path):
 
     outside = [(seed, round(value, 1)) for seed, value in zip(SEEDS, values) if abs(value) > BAND_MV]
     assert not outside, f"output common mode more than {BAND_MV} mV off vcm at (seed, mV): {outside}"
+
+
+# Seed 15 lies outside the ten seeds above and lands 10.1 mV off vcm, just past
+# the band, so it stays here as a listed miss.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the trim amplifier's own offset puts seed 15 at 10.1 mV (doc/opamp.rst, mismatch)")
+def test_common_mode_within_band_seed_15(tmp_path):
+    value = common_mode(tmp_path / "seed15", 15)
+    assert abs(value) <= BAND_MV, f"output common mode {value:.1f} mV off vcm at seed 15"
