@@ -1,11 +1,10 @@
 """Start-up of the op-amp schematic with its inputs floating on the hold network's capacitors."""
 
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import run_figure
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -39,16 +38,9 @@ print worst_mv
 
 
 def worst_output(folder: Path) -> float:
-    folder.mkdir()
-    (folder / "run.sp").write_text(DECK.format(models=MODELS, netlist=ROOT / "netlist" / "opamp.spice",
-                                               network=ROOT / "benches" / "opamp_network.inc"))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=600)
-    found = re.findall(r"(?m)^worst_mv = (\S+)", done.stdout)
-    if done.returncode != 0 or len(found) != 1:
-        raise RuntimeError(f"ngspice gave no worst_mv\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return float(found[0])
+    deck = DECK.format(models=MODELS, netlist=ROOT / "netlist" / "opamp.spice",
+                       network=ROOT / "benches" / "opamp_network.inc")
+    return run_figure(folder, deck, "worst_mv")
 
 
 # With no DC path on the inputs, a high output common mode couples the inputs

@@ -2,11 +2,11 @@
 
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import run_figure
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -16,7 +16,7 @@ BAND_MV = 10.0
 DECK = """* op-amp output common mode at tt with mismatch, seed {seed}
 .lib {models} tt_mm
 .option seed={seed}
-.include opamp.spice
+.include {netlist}
 vdd vdd 0 1.5
 vcm vcm 0 0.75
 ibias ibias 0 10u
@@ -45,14 +45,7 @@ def mismatch_netlist() -> str:
 def common_mode(folder: Path, seed: int) -> float:
     folder.mkdir()
     (folder / "opamp.spice").write_text(mismatch_netlist())
-    (folder / "run.sp").write_text(DECK.format(seed=seed, models=MODELS))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=300)
-    found = re.findall(r"(?m)^cm_mv = (\S+)", done.stdout)
-    if done.returncode != 0 or len(found) != 1:
-        raise RuntimeError(f"seed {seed}: ngspice gave no cm_mv\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return float(found[0])
+    return run_figure(folder / "run", DECK.format(seed=seed, models=MODELS, netlist=folder / "opamp.spice"), "cm_mv")
 
 
 def test_netlist_keeps_mult_and_m_equal():

@@ -1,6 +1,6 @@
 # truscale
 
-truscale is a gm/ID sizing engine together with the companding switched-capacitor integrator that it sizes, on SKY130 at a 1.5 V supply. The integrator is the input stage of a receiver's channel filter that switches its own gain (0, 6 or 12 dB) instead of relying on an AGC in front of it. The first cell is the op-amp `opamp`, a fully differential two-stage Miller amplifier with a pfet-input first stage, a cascoded second stage and continuous-time common-mode feedback (see `doc/opamp.rst`). Its sizes live in `sizes/opamp.toml`, and an Hdl21 generator turns them into the schematic netlist and the bench capacitor values.
+truscale is a gm/ID sizing engine together with the companding switched-capacitor integrator that it sizes, on SKY130 at a 1.5 V supply. The integrator is the input stage of a receiver's channel filter that switches its own gain (0, 6 or 12 dB) instead of relying on an AGC in front of it. The first cell is the op-amp `opamp`, a fully differential two-stage Miller amplifier with a pfet-input first stage, a cascoded second stage and continuous-time common-mode feedback with a slow trim that holds the output common mode under device mismatch (see `doc/opamp.rst`). Its sizes live in `sizes/opamp.toml`, and an Hdl21 generator turns them into the schematic netlist and the bench values (the network capacitors and the length of the trim's steering resistor).
 
 ## Building and testing
 
@@ -51,10 +51,10 @@ The sizes file holds `kit = "sky130"`, a `[network]` table of bench capacitors i
 | device | keys |
 |---|---|
 | transistor | `kind`, `w` (um, per finger), `l` (um), `nf` (parallel fingers) |
-| xhigh_po resistor | `kind`, `l` (um), the width being fixed by the kind |
+| poly resistor (high_po, xhigh_po) | `kind`, `l` (um), the width being fixed by the kind |
 | MIM capacitor | `kind`, `w`, `l` (um) |
 
-Every device is an instance of the sky130-hdl21 module for its kind. That holds for the xhigh_po resistors and the MIM capacitors too, and no plain SPICE line stands in anywhere. The netlister writes each one as a call of the kit's subcircuit and puts an `x` in front of the instance name (`xxp1` for `xp1`). Transistor fingers go out as the per-finger width with `m`, the form that LVS matches against the extracted layout:
+Every device is an instance of the sky130-hdl21 module for its kind. That holds for the poly resistors and the MIM capacitors too, and no plain SPICE line stands in anywhere. The netlister writes each one as a call of the kit's subcircuit and puts an `x` in front of the instance name (`xxp1` for `xp1`). Transistor fingers go out as the per-finger width with `m`, the form that LVS matches against the extracted layout:
 
     xxp1
     + o1p inp tail vdd
@@ -63,7 +63,7 @@ Every device is an instance of the sky130-hdl21 module for its kind. That holds 
 
 The kit's junction formulas (`ad`, `as`, `pd`, `ps`) and its other defaults come along, and the kit's netgen setup leaves them out of the comparison (as it does the `mf` of the MIM capacitors). If LVS needs another finger form, `device_params` in `truscale/opamp.py` is the one place to change.
 
-`benches/opamp_network.inc` carries the `[network]` capacitors as `.param` lines in farads (`cs`, `cia`, `cib`, `cd`, `cnext`). Cos appears there as `coffset`, because ngspice reads `cos` in an expression as the cosine function.
+`benches/opamp_network.inc` carries the `[network]` capacitors as `.param` lines in farads (`cs`, `cia`, `cib`, `cd`, `cnext`) and the trim's steering resistor length `trim_l` in um, which the mismatch bench copies to read the trim's full-scale drop. Cos appears there as `coffset`, because ngspice reads `cos` in an expression as the cosine function.
 
 ## Tools
 
