@@ -10,8 +10,8 @@ The hour is shared out as follows, on two cores.
 =========================== ======== ===================================================
 part                        share    state
 =========================== ======== ===================================================
-engine, venv and pytest     6 min    venv and pytest 1.7 min measured, engine not built
-op-amp                      12 min   built, 11.0 min measured
+engine, venv and pytest     6 min    venv and pytest 1.5 min measured, engine not built
+op-amp                      12 min   built, 11.0 min measured with the slow trim
 integrator                  30 min   not built
 comparators                 6 min    not built
 room left                   6 min
@@ -62,6 +62,13 @@ their passive corners) for every bench but the mismatch bench, the loop bench at
 and at ``fs_hot`` with both passives high at 1.425 V, the start-up bench at
 ``ss_cold`` and ``sf_cold`` at 1.425 V and once with a 20 ns ramp, and the
 mismatch bench's 30 samples at ``tt_room`` and at ``ss_cold`` at 1.425 V.
+
+With the slow trim (commit 6230391) ``.ci/run`` in a clean clone, pinned to two
+cores with nothing else running on the machine, ended in 749 s at 166 % CPU:
+venv 38 s, ``make`` 2 s, pytest 49 s (49 tests and two listed misses, of which
+the floating-input start-up takes about 20 s), spec 500 s and faults 158 s, which
+puts the op-amp's share at about 660 s, 11.0 minutes of its 12. The costs per
+run in the table above were not measured again for this commit.
 
 Commit 66696b0, the same CI without the mismatch rows, took 438 s pinned to two
 cores with nothing else on the machine (spec 243 s, faults 98 s). At commit
