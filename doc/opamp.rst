@@ -303,12 +303,16 @@ Its ``vcm`` side is split into ``xe1p`` and ``xe1n``, whose drains sit on ``o1p`
 ``o1n``, and its ``cmo`` side ``xe2`` dumps into the diode ``xpd``, which holds its
 drain near the voltage of ``o1`` so that both sides see a similar VDS. If the outputs
 rise, ``xe2`` takes more of the tail, ``xe1p`` and ``xe1n`` sink less, ``o1`` rises and
-the outputs come down. No current mirror sits inside the loop, which is why its
+the outputs come down. No current mirror sits inside this fast loop, which is why its
 phase margin is far higher than before. The loop closes through both stages and
 the Miller capacitors, so one loop defines the common mode of both.
 
 The pfet-cascode bias ``vbpk`` is mirrored from ``vbnc`` and not from ``nr``, so that
 the second stage keeps its current when the input common mode moves.
+
+Beside this fast loop a slow trim moves ``nr`` itself until ``cmo`` equals
+``vcm``, so that the error pair ends up balanced whatever the mismatch between
+the replica and the loads (slow trim, below).
 
 Common-mode loop compensation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -677,22 +681,24 @@ ff_hot          1.5     11.2         12.4         -0.20       -100, +110
 fs_hot          1.425   10.9         11.7         -0.14       -99, +106
 =============== ======= ============ ============ =========== ===============
 
-The slow path crosses the fast one near 1 MHz, about twenty times below the
-common-mode crossover, so it costs little common-mode phase margin. Below that
-the loop is conditionally stable: the design review of an earlier version
-(finding J1) saw the common-mode phase at -174 to -175 deg from 10 kHz to
-300 kHz with 70 to 110 dB of gain. An overload that rails the outputs for
-microseconds therefore overshoots once before it settles, and we found no
-lasting cycling in any run (no-cycling runs below, and the review's overload
-runs). A slower trim would push the region down but wind up for longer, and a
-faster one would cost common-mode margin and bring a slow common-mode tail into
-the settling window.
+In the version that the first design review worked (finding J1), the slow path
+crossed the fast one near 1 MHz, about twenty times below the common-mode
+crossover, so it cost little common-mode phase margin. Below that the loop is
+conditionally stable: that review saw the common-mode phase at -174 to -175 deg
+from 10 kHz to 300 kHz with 70 to 110 dB of gain, and the second review (K3)
+found the same shape in the committed version. An overload that rails the
+outputs for microseconds therefore overshoots once before it settles. With a DC
+path on the inputs we found no lasting cycling (the 5 us runs in the mismatch
+rows above, and both reviews' overload runs). A slower trim would push the
+region down but wind up for longer, and a faster one would cost common-mode
+margin and bring a slow common-mode tail into the settling window.
 
 Two weaknesses remain (``doc/design_review.rst``, K1 to K3). With the op-amp
 inputs floating on their capacitors and no DC path, a high output common mode
 couples the inputs up, the input pair and its replica starve, and the fast loop
-latches at the cold corners, as before the trim. With the trim the latch turns
-into a cycle between the rails: ``tests/test_opamp_float_start.py`` ends 725 mV
+can latch at the cold corners (one of eight cold cases latched before the
+trim). With the trim the latch turns into a lasting cycle between the rails in
+five of the eight: ``tests/test_opamp_float_start.py`` ends 725 mV
 from ``vcm`` at ``ss_cold``, 1.425 V (12.8 mV before the trim). The integrator
 must therefore reset its op-amp inputs at power-up. After the inputs are held
 at ``vdd`` for microseconds, the trim winds up to the supply and recovery takes

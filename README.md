@@ -37,9 +37,9 @@ Times on this project's 8-core machine, from a clean clone with an empty `HOME`:
 | of which pytest | 36 s | 49 s |
 | of which spec checks | 159 s | 500 s |
 | of which faults | 77 s | 158 s |
-| release form (`make signoff-release`), not in CI | 517 s (8024475) | not run |
+| release form (`make signoff-release`), not in CI | 385 s (cc8a539) | not run |
 
-The lower rows are those of the runs with the slow trim. Four ngspice runs of a design study shared the machine during the first minute of the 8-core run of commit 66696b0. The pinned run of commit eea06af had the release form beside it on the other six cores, where that release run took 475 s. The release run of commit 8024475 shared the machine with a design reviewer's ngspice runs on up to three cores, and the 8-core run of commit e6b89b6 and the pinned run of commit 6230391 had the machine to themselves. With the slow trim both forms of the op-amp end in `SIGNOFF PASS`.
+The lower rows are those of the runs with the slow trim. Four ngspice runs of a design study shared the machine during the first minute of the 8-core run of commit 66696b0. The pinned run of commit eea06af had the release form beside it on the other six cores, where that release run took 475 s. The release run of commit 8024475 took 517 s while a design reviewer's ngspice runs shared the machine on up to three cores. The 8-core runs of commits e6b89b6 and cc8a539 and the pinned run of commit 6230391 had the machine to themselves. With the slow trim both forms of the op-amp end in `SIGNOFF PASS`.
 
 ## Netlist generator
 
