@@ -43,13 +43,13 @@ def root() -> Path:
     return ROOT
 
 
-def run_figure(folder: Path, deck: str, figure: str) -> float:
+def run_figure(folder: Path, deck: str, figure: str, timeout: int = 600) -> float:
     """Runs a deck in its own folder with one ngspice thread and returns the one figure it prints."""
     folder.mkdir()
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=600)
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=timeout)
     found = re.findall(rf"(?m)^{figure} = (\S+)", done.stdout)
     if done.returncode != 0 or len(found) != 1:
         raise RuntimeError(f"{folder.name}: ngspice gave no {figure}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")

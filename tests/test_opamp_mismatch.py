@@ -45,7 +45,8 @@ def mismatch_netlist() -> str:
 def common_mode(folder: Path, seed: int) -> float:
     folder.mkdir()
     (folder / "opamp.spice").write_text(mismatch_netlist())
-    return run_figure(folder / "run", DECK.format(seed=seed, models=MODELS, netlist=folder / "opamp.spice"), "cm_mv")
+    return run_figure(folder / "run", DECK.format(seed=seed, models=MODELS, netlist=folder / "opamp.spice"), "cm_mv",
+                      timeout=300)
 
 
 def test_netlist_keeps_mult_and_m_equal():
