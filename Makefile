@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout venv test signoff-release release
+.PHONY: all netlist layout venv tables plots test signoff-release release
 
 all: netlist layout
 
@@ -14,6 +14,17 @@ venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	test -x $(PYTHON) || python3.11 -m venv $(VENV)
 	$(VENV)/bin/pip install -e '.[test]'
+	touch $@
+
+# every device, L and corner; tables that are up to date are kept
+tables: venv
+	$(PYTHON) -m truscale tables
+
+plots: tables $(VENV)/.plots
+	$(PYTHON) doc/plot_tables.py
+
+$(VENV)/.plots: pyproject.toml $(VENV)/.installed
+	$(VENV)/bin/pip install -e '.[test,plots]'
 	touch $@
 
 netlist: venv
@@ -27,7 +38,7 @@ layout:
 	$(MAGIC) layout/opamp.tcl </dev/null
 	@test -s build/opamp/opamp.gds || { echo "make layout: layout/opamp.tcl wrote no build/opamp/opamp.gds" >&2; exit 1; }
 
-test: venv
+test: venv tables
 	@$(PYTHON) -m pytest; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests, which counts as a failure" >&2; fi; \
 	exit $$status

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from truscale import opamp
+from truscale import opamp, tables
 from truscale.sizes import SizesError, load
 
 CELLS = {"opamp": opamp}
@@ -19,6 +19,25 @@ def netlist(arguments) -> int:
     return 0
 
 
+def _values(text: str) -> list[float]:
+    try:
+        values = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected comma-separated numbers, got {text!r}") from None
+    if any(not value >= 0 for value in values) or values != sorted(set(values)):
+        raise argparse.ArgumentTypeError(f"expected rising values of 0 or more, got {text!r}")
+    return values
+
+
+def build_tables(arguments) -> int:
+    return tables.build(
+        out=Path(arguments.out), corners_file=Path(arguments.corners), jobs=arguments.jobs,
+        devices=arguments.device, lengths=arguments.length, corner_names=arguments.corner,
+        grid=tables.Grid(tuple(arguments.vds or tables.VDS), tuple(arguments.vsb or tables.VSB)),
+        force=arguments.force,
+    )
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="truscale")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -29,9 +48,21 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out-dir", default=".", help="root under which netlist/ and benches/ are written")
     command.set_defaults(run=netlist)
 
+    command = commands.add_parser("tables", help="sweep the devices and write the gm/ID tables")
+    command.add_argument("--out", default=str(tables.TABLES_DIR), help="folder of the tables (default build/tables)")
+    command.add_argument("--corners", default=str(tables.CORNERS_FILE), help="file whose [[corner]] entries are swept")
+    command.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
+    command.add_argument("--device", action="append", help="only this device (repeatable)")
+    command.add_argument("--length", action="append", type=float, help="only this L in um (repeatable)")
+    command.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    command.add_argument("--vds", type=_values, help="VDS values in V, comma-separated, instead of the standard grid")
+    command.add_argument("--vsb", type=_values, help="VSB values in V, comma-separated, instead of the standard grid")
+    command.add_argument("--force", action="store_true", help="rebuild tables that are up to date")
+    command.set_defaults(run=build_tables)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except SizesError as error:
+    except (SizesError, tables.TableError) as error:
         print(f"truscale: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,358 @@
+"""Device tables: one ngspice sweep per device, L and corner, stored as compressed CSV."""
+
+import gzip
+import io
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from truscale import kit
+
+GENERATOR = "truscale tables (truscale/tables.py)"
+
+CORNERS_FILE = Path("signoff/integrator.release.limits.toml")
+TABLES_DIR = Path("build/tables")
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+WIDTH = 5.0
+VGS_STEP = 0.01
+VDS = (0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5)
+VSB = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75)
+
+# values ngspice gives for the model instance, in the order of the sweep files
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
+
+COLUMNS = ("vsb", "vds", "vgs", "id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd",
+           "gm_id", "id_w", "ft", "gain")
+
+HEADER_KEYS = ("kit", "device", "l", "w", "nf", "corner", "process", "temp", "vdd")
+
+RUN_TIMEOUT = 300
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    lengths: tuple[float, ...]
+
+
+# The native device's models end at L = 0.908 um in this kit.
+DEVICES = {
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", (0.15, 0.25, 0.35, 0.5, 1.0, 2.0)),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)),
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", (0.5, 0.55, 0.6, 0.7, 0.8, 0.9)),
+}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Grid:
+    vds: tuple[float, ...] = VDS
+    vsb: tuple[float, ...] = VSB
+
+
+def load_corners(path: Path = CORNERS_FILE) -> list[Corner]:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such corners file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: not TOML ({error})") from None
+
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise TableError(f"{path}: no [[corner]] entries")
+
+    corners = []
+    for number, entry in enumerate(entries, 1):
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry["vdd"]))
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{path}: corner {number} needs name, process, temp and vdd") from None
+        if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise TableError(f"{path}: corner {corner.name}: process {corner.process!r} is not a section of the kit")
+        corners.append(corner)
+    return corners
+
+
+def table_name(device: str, length: float, corner: str) -> str:
+    return f"{device}_l{length:g}_{corner}.csv.gz"
+
+
+def kit_library(pdk_root: str | None = None) -> Path:
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "/opt/pdk")
+    library = Path(root) / LIBRARY
+    if not library.is_file():
+        raise TableError(f"no {kit.NAME} models at {library} (PDK_ROOT={root})")
+    return library
+
+
+def library_section(library: Path, process: str) -> list[str]:
+    """The lines of one corner section of the kit's library, with the include paths made absolute.
+
+    ngspice reads every section of the combined library for a .lib line, which
+    took 4 s a run here against 0.2 s for the section's own lines.
+    tests/test_tables.py holds both forms to the same operating point.
+    """
+    lines = library.read_text().splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".lib", process])
+        end = next(i for i in range(start, len(lines)) if lines[i].split()[:2] == [".endl", process])
+    except StopIteration:
+        raise TableError(f"{library}: no section {process}") from None
+
+    section = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            path = Path(words[1].strip("'\""))
+            if not path.is_absolute():
+                path = library.parent / path
+            section.append(f".include {path}")
+        elif words and words[0].lower() == ".lib":
+            raise TableError(f"{library}: section {process} has a nested .lib line, which is not expanded")
+        else:
+            section.append(line)
+    return section
+
+
+def _instance(device: Device) -> str:
+    return f"m.xm.msky130_fd_pr__{device.name}"
+
+
+def sweep_deck(device: Device, length: float, corner: Corner, section: list[str], grid: Grid) -> str:
+    sign = -1 if device.polarity == "p" else 1
+    vectors = " ".join(f"@{_instance(device)}[{name}]" for name in SAVED)
+
+    lines = [
+        f"* {device.name} L={length:g} um W={WIDTH:g} um at {corner.name}, written by {GENERATOR}",
+        *section,
+        f".temp {corner.temp:g}",
+        "vg g 0 0",
+        "vd d 0 0",
+        "vb b 0 0",
+        f"xm d g 0 b sky130_fd_pr__{device.name} w={WIDTH:g} l={length:g} nf=1",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=10",
+        f"save {vectors}",
+    ]
+    for i, vsb in enumerate(grid.vsb):
+        for j, vds in enumerate(grid.vds):
+            lines += [
+                f"alter vd dc={sign * vds:g}",
+                f"alter vb dc={-sign * vsb:g}",
+                f"dc vg 0 {sign * corner.vdd:g} {sign * VGS_STEP:g}",
+                f"wrdata sweep_{i}_{j}.txt {vectors}",
+                "destroy all",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vgs_grid(vdd: float) -> np.ndarray:
+    return np.round(np.arange(round(vdd / VGS_STEP) + 1) * VGS_STEP, 6)
+
+
+def _read_sweep(path: Path, expected: np.ndarray) -> np.ndarray:
+    if not path.is_file():
+        raise TableError(f"{path}: ngspice wrote no sweep file")
+    try:
+        values = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise TableError(f"{path}: unreadable ({error})") from None
+    if values.shape != (len(expected), 1 + len(SAVED)):
+        raise TableError(f"{path}: expected {len(expected)} rows of {1 + len(SAVED)} values, got {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{path}: a value is not finite")
+    if np.max(np.abs(np.abs(values[:, 0]) - expected)) > 1e-6:
+        raise TableError(f"{path}: the sweep points are not the VGS grid")
+    return values[:, 1:]
+
+
+def collect(folder: Path, device: Device, corner: Corner, grid: Grid) -> dict[str, np.ndarray]:
+    """Reads a finished run folder into the table's columns, one row per (vsb, vds, vgs)."""
+    vgs = vgs_grid(corner.vdd)
+    rows = {name: [] for name in COLUMNS}
+    for i, vsb in enumerate(grid.vsb):
+        for j, vds in enumerate(grid.vds):
+            saved = dict(zip(SAVED, _read_sweep(folder / f"sweep_{i}_{j}.txt", vgs).T))
+            rows["vsb"].append(np.full(len(vgs), vsb))
+            rows["vds"].append(np.full(len(vgs), vds))
+            rows["vgs"].append(vgs)
+            rows["id"].append(saved["id"])
+            rows["gm"].append(saved["gm"])
+            rows["gds"].append(saved["gds"])
+            rows["gmb"].append(saved["gmbs"])
+            rows["vth"].append(saved["vth"])
+
+            # ngspice gives the intrinsic charge derivatives and the overlaps apart
+            rows["cgg"].append(saved["cgg"] + saved["cgso"] + saved["cgdo"] + saved["cgbo"])
+            rows["cgs"].append(-saved["cgs"] + saved["cgso"])
+            rows["cgd"].append(-saved["cgd"] + saved["cgdo"])
+
+    columns = {name: np.concatenate(parts) for name, parts in rows.items() if parts}
+    if np.any(columns["id"] <= 0) or np.any(columns["cgg"] <= 0) or np.any(columns["gds"] <= 0):
+        raise TableError(f"{folder}: a drain current, gate capacitance or output conductance is not positive")
+    columns["gm_id"] = columns["gm"] / columns["id"]
+    columns["id_w"] = columns["id"] / WIDTH
+    columns["ft"] = columns["gm"] / (2 * math.pi * columns["cgg"])
+    columns["gain"] = columns["gm"] / columns["gds"]
+    return columns
+
+
+def header_line(meta: dict[str, str]) -> str:
+    return f"# generated by {GENERATOR}: " + " ".join(f"{key}={meta[key]}" for key in HEADER_KEYS)
+
+
+def write_table(path: Path, meta: dict[str, str], columns: dict[str, np.ndarray]) -> None:
+    text = io.StringIO()
+    text.write(header_line(meta) + "\n")
+    text.write(",".join(COLUMNS) + "\n")
+    np.savetxt(text, np.column_stack([columns[name] for name in COLUMNS]), fmt="%.7g", delimiter=",")
+
+    # written beside and renamed, so an interrupted run leaves no half table
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    with open(partial, "wb") as raw, gzip.GzipFile(fileobj=raw, mode="wb", mtime=0) as packed:
+        packed.write(text.getvalue().encode())
+    partial.replace(path)
+
+
+def table_meta(device: Device, length: float, corner: Corner) -> dict[str, str]:
+    return {
+        "kit": kit.NAME, "device": device.name, "l": f"{length:g}", "w": f"{WIDTH:g}", "nf": "1",
+        "corner": corner.name, "process": corner.process, "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
+    }
+
+
+@dataclass(frozen=True)
+class Job:
+    device: Device
+    length: float
+    corner: Corner
+
+    @property
+    def label(self) -> str:
+        return f"{self.device.name} L={self.length:g} um {self.corner.name}"
+
+    @property
+    def stem(self) -> str:
+        return table_name(self.device.name, self.length, self.corner.name).removesuffix(".csv.gz")
+
+
+def run_job(job: Job, out: Path, library: Path, grid: Grid) -> float:
+    start = time.monotonic()
+    folder = out / "runs" / job.stem
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("sweep_*.txt"):
+        old.unlink()
+
+    section = library_section(library, job.corner.process)
+    (folder / "sweep.sp").write_text(sweep_deck(job.device, job.length, job.corner, section, grid))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve())},
+                              timeout=RUN_TIMEOUT)
+    except FileNotFoundError:
+        raise TableError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise TableError(f"{folder}: ngspice ran past {RUN_TIMEOUT} s") from None
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?i)\berror\b", done.stdout + done.stderr):
+        raise TableError(f"{folder}: ngspice reported an error (see ngspice.log)")
+
+    columns = collect(folder, job.device, job.corner, grid)
+    write_table(out / f"{job.stem}.csv.gz", table_meta(job.device, job.length, job.corner), columns)
+    for sweep in folder.glob("sweep_*.txt"):
+        sweep.unlink()
+    return time.monotonic() - start
+
+
+def jobs_for(corners: list[Corner], devices=None, lengths=None, corner_names=None) -> list[Job]:
+    chosen = []
+    for device in DEVICES.values():
+        if devices and device.name not in devices:
+            continue
+        for length in device.lengths:
+            if lengths and not any(math.isclose(length, value) for value in lengths):
+                continue
+            for corner in corners:
+                if corner_names and corner.name not in corner_names:
+                    continue
+                chosen.append(Job(device, length, corner))
+    return chosen
+
+
+def build(out: Path = TABLES_DIR, corners_file: Path = CORNERS_FILE, jobs: int | None = None,
+          devices=None, lengths=None, corner_names=None, grid: Grid = Grid(), force: bool = False) -> int:
+    start = time.monotonic()
+    library = kit_library()
+    corners = load_corners(corners_file)
+
+    for name in devices or ():
+        if name not in DEVICES:
+            raise TableError(f"{name!r} is not a device of the tables ({', '.join(DEVICES)})")
+    for name in corner_names or ():
+        if name not in {corner.name for corner in corners}:
+            raise TableError(f"{name!r} is not a corner of {corners_file}")
+    todo = jobs_for(corners, devices, lengths, corner_names)
+    if not todo:
+        raise TableError("no table matches the chosen devices, lengths and corners")
+
+    # a table is rebuilt when its generator, the corners or the kit's models are newer
+    inputs = [Path(__file__), Path(corners_file), library, library.parent / "continuous" / "models_fet.spice"]
+    newest = max(path.stat().st_mtime for path in inputs)
+    pending = []
+    for job in todo:
+        path = out / f"{job.stem}.csv.gz"
+        if force or not path.is_file() or path.stat().st_mtime <= newest:
+            pending.append(job)
+    skipped = len(todo) - len(pending)
+
+    workers = jobs or len(os.sched_getaffinity(0))
+    failures = []
+    busy = 0.0
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_job, job, out, library, grid): job for job in pending}
+        for count, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            try:
+                seconds = future.result()
+            except TableError as error:
+                failures.append(f"{job.label}: {error}")
+                print(f"[{count:3d}/{len(pending)}] {job.label}: failed", flush=True)
+                continue
+            busy += seconds
+            print(f"[{count:3d}/{len(pending)}] {job.label}: {seconds:.1f} s", flush=True)
+
+    total = time.monotonic() - start
+    print(f"tables: {len(pending) - len(failures)} built, {skipped} already built, {len(failures)} failed "
+          f"in {total:.1f} s on {workers} workers (runs {busy:.1f} s together)")
+    for failure in failures:
+        print(f"tables: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
