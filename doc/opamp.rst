@@ -372,17 +372,17 @@ supply ramp until both outputs stay within 10 mV of ``vcm`` (hold network,
 last column is the ``cm_swing`` bench. The recovery and start-up figures come
 from two decks of our own that are not part of the sign-off.
 
-========== ====== ====== ========= ======= =========== =========== ========
-capacitor  CM PM  CM PM  CM        CM PM   CM recovery start-up    cm_swing
-           1.5 V  1.425  crossover in band ss_cold,    ss_cold,    fs_hot
+========== ====== ====== ========= ======= =========== ============ ========
+capacitor  CM PM  CM PM  CM        CM PM   CM recovery start-up     cm_swing
+           1.5 V  1.425  crossover in band ss_cold,    ss_cold,     fs_hot
            (deg)  V      (MHz)     (deg)   fs_hot (ns) sf_cold (ns) (mV)
-========== ====== ====== ========= ======= =========== =========== ========
-none       79.9   74.5   25.0      79.5    15.3, 18.7  661, 671    -0.0016
-38 fF      84.3   78.8   20.4      74.0    19.5, 25.5  677, 697    -0.0030
-40 fF MIM  84.4   78.9   20.3      73.8    19.7, 25.7  678, 699    -0.0030
-50 fF      85.3   79.8   19.3      72.5    20.7, 27.1  685, 707    -0.0034
-76 fF MIM  86.9   81.4   17.2      69.6    22.7, 30.3  702, 728    -0.0043
-========== ====== ====== ========= ======= =========== =========== ========
+========== ====== ====== ========= ======= =========== ============ ========
+none       79.9   74.5   25.0      79.5    15.3, 18.7  661, 671     -0.0016
+38 fF      84.3   78.8   20.4      74.0    19.5, 25.5  677, 697     -0.0030
+40 fF MIM  84.4   78.9   20.3      73.8    19.7, 25.7  678, 699     -0.0030
+50 fF      85.3   79.8   19.3      72.5    20.7, 27.1  685, 707     -0.0034
+76 fF MIM  86.9   81.4   17.2      69.6    22.7, 30.3  702, 728     -0.0043
+========== ====== ====== ========= ======= =========== ============ ========
 
 Two cross-checks put these figures in scale. Our hand calculation of the
 crossover without the capacitors, from the ``sf_cold`` operating point of the

@@ -9,9 +9,9 @@ Two commands cover the normal work:
 | command | result |
 |---|---|
 | `make` | writes the netlists from the sizes and draws the layouts into `build/` |
-| `make test` | runs pytest, then `signoff run signoff/opamp.toml` in the CI form |
+| `make test` | builds the device tables if they are out of date, runs pytest, then `signoff run signoff/opamp.toml` in the CI form |
 
-`make netlist`, `make layout` and `make venv` run the parts on their own, and `make signoff-release` and `make release` run the release form (below). Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'`. `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and runs `make` and `make test`.
+`make netlist`, `make layout`, `make tables` and `make venv` run the parts on their own, and `make signoff-release` and `make release` run the release form (below). `make tables` sweeps every device, L and corner in ngspice into `build/tables/` (`doc/tables.rst`), and `make plots` draws the pictures of `doc/tables.rst` from them. Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'` (`make plots` adds matplotlib). `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and the device tables and runs `make` and `make test`.
 
 `signoff` is the sign-off tool of the machine. It is installed there and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits 0 when everything that fails is listed in `signoff/pending`. `make test` then passes although the block is still open.
 
@@ -38,6 +38,7 @@ Times on this project's 8-core machine, from a clean clone with an empty `HOME`:
 | of which spec checks | 159 s | 500 s |
 | of which faults | 77 s | 158 s |
 | release form (`make signoff-release`), not in CI | 385 s (cc8a539) | not run |
+| `make tables` from empty, whole process (d2f0653) | 61 s | 157 s |
 
 The lower rows are those of the runs with the slow trim. Four ngspice runs of a design study shared the machine during the first minute of the 8-core run of commit 66696b0. The pinned run of commit eea06af had the release form beside it on the other six cores, where that release run took 475 s. The release run of commit 8024475 took 517 s while a design reviewer's ngspice runs shared the machine on up to three cores. The 8-core runs of commits e6b89b6 and cc8a539 and the pinned run of commit 6230391 had the machine to themselves. With the slow trim both forms of the op-amp end in `SIGNOFF PASS`.
 
@@ -66,6 +67,10 @@ The kit's junction formulas (`ad`, `as`, `pd`, `ps`) and its other defaults come
 
 `benches/opamp_network.inc` carries the `[network]` capacitors as `.param` lines in farads (`cs`, `cia`, `cib`, `cd`, `cnext`) and the trim's steering resistor length `trim_l` in um, which the mismatch bench copies to read the trim's full-scale drop. Cos appears there as `coffset`, because ngspice reads `cos` in an expression as the cosine function.
 
+## Device tables
+
+`truscale tables` (`make tables`) sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at six lengths each and at the 15 corners of the integrator's specification, one single-threaded ngspice run per table spread over the cores, and writes 270 compressed CSV tables to `build/tables/`. It prints a line per table with its run time and the total, and keeps the tables that are newer than their inputs. `truscale.lookup.Tables` reads them back and returns any column (gm/ID, ID/W, fT, gain, the capacitances and more) at a VGS or a gm/ID, a VDS and a VSB, or the worst corner of a column. A point outside the sweep, a missing or garbled table and a table of another device stop with an error. `doc/tables.rst` describes the grid, the columns and the check against a separate simulation.
+
 ## Tools
 
 | tool | version |
@@ -80,6 +85,7 @@ The kit's junction formulas (`ad`, `as`, `pd`, `ps`) and its other defaults come
 | scipy | 1.17.1 |
 | pandas | 3.1.2 |
 | pytest | 9.2.0 |
+| matplotlib (`make plots` only) | 3.11.2 |
 
 Every Python package was installed from PyPI, so none needs a stand-in. The models are the SKY130A ones under `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 
@@ -87,13 +93,13 @@ Every Python package was installed from PyPI, so none needs a stand-in. The mode
 
 | path | contents |
 |---|---|
-| `truscale/` | the engine and the netlist generators (`sizes.py`, `kit.py`, `opamp.py`, `cli.py`) |
+| `truscale/` | the engine and the netlist generators (`sizes.py`, `kit.py`, `opamp.py`, `tables.py`, `lookup.py`, `cli.py`) |
 | `sizes/` | device sizes and network capacitors, one TOML file per cell |
 | `netlist/` | generated schematic netlists |
 | `layout/` | Magic Tcl layout generators |
 | `benches/` | ngspice testbenches and the generated network values |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
-| `doc/` | design notes |
+| `doc/` | design notes, and the script that draws the table plots |
 | `tests/` | pytest, with `cases/` (our inputs), `fixtures/` and `faults/` |
 | `.ci/run` | the CI entry |
 | `build/` | everything built, not committed |
