@@ -174,6 +174,11 @@ def test_build_writes_skips_and_rebuilds(tmp_path, capsys):
     assert build(tmp_path, "--corner", "ff_hot") == 0
     assert "tables: 1 built, 0 already built" in capsys.readouterr().out
 
+    # so does another grid
+    assert build(tmp_path, "--vsb", "0,0.3") == 0
+    assert "tables: 2 built, 0 already built" in capsys.readouterr().out
+    assert list(read_table(tmp_path / "tables" / "pfet_01v8_lvt_l0.35_tt_room.csv.gz").vsb) == [0.0, 0.3]
+
 
 def test_build_without_the_kit_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "corners.toml").write_text('[[corner]]\nname = "tt_room"\nprocess = "tt"\nvdd = 1.5\ntemp = 27\n')

@@ -153,6 +153,14 @@ def read_table(path: Path, device: str | None = None, length: float | None = Non
     if not np.array_equal(expected, data[:, :3]):
         raise TableError(f"{path}: the rows are not in VSB, VDS, VGS order")
 
+    for name, grid in (("vds", grids[1]), ("vsb", grids[0])):
+        try:
+            listed = np.array([float(value) for value in meta[name].split(",")])
+        except ValueError:
+            raise TableError(f"{path}: the header's {name} list is not numbers") from None
+        if listed.shape != grid.shape or not np.allclose(listed, grid, rtol=0, atol=1e-9):
+            raise TableError(f"{path}: the header's {name} list does not match the rows")
+
     values = {name: data[:, index].reshape(shape) for index, name in enumerate(COLUMNS)}
     return Table(path, meta, *grids, values)
 

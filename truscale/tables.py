@@ -34,7 +34,7 @@ SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgso", "cgdo", 
 COLUMNS = ("vsb", "vds", "vgs", "id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd",
            "gm_id", "id_w", "ft", "gain")
 
-HEADER_KEYS = ("kit", "device", "l", "w", "nf", "corner", "process", "temp", "vdd")
+HEADER_KEYS = ("kit", "device", "l", "w", "nf", "corner", "process", "temp", "vdd", "vds", "vsb")
 
 RUN_TIMEOUT = 300
 
@@ -241,11 +241,23 @@ def write_table(path: Path, meta: dict[str, str], columns: dict[str, np.ndarray]
     partial.replace(path)
 
 
-def table_meta(device: Device, length: float, corner: Corner) -> dict[str, str]:
+def table_meta(device: Device, length: float, corner: Corner, grid: Grid) -> dict[str, str]:
     return {
         "kit": kit.NAME, "device": device.name, "l": f"{length:g}", "w": f"{WIDTH:g}", "nf": "1",
         "corner": corner.name, "process": corner.process, "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
+        "vds": ",".join(f"{value:g}" for value in grid.vds), "vsb": ",".join(f"{value:g}" for value in grid.vsb),
     }
+
+
+def up_to_date(path: Path, meta: dict[str, str], newest: float) -> bool:
+    """A table is kept when it is newer than its inputs and was made for the same device, corner and grid."""
+    if not path.is_file() or path.stat().st_mtime <= newest:
+        return False
+    try:
+        with gzip.open(path, "rt") as stream:
+            return stream.readline().rstrip("\n") == header_line(meta)
+    except (OSError, EOFError, UnicodeDecodeError):
+        return False
 
 
 @dataclass(frozen=True)
@@ -286,7 +298,7 @@ def run_job(job: Job, out: Path, library: Path, grid: Grid) -> float:
         raise TableError(f"{folder}: ngspice reported an error (see ngspice.log)")
 
     columns = collect(folder, job.device, job.corner, grid)
-    write_table(out / f"{job.stem}.csv.gz", table_meta(job.device, job.length, job.corner), columns)
+    write_table(out / f"{job.stem}.csv.gz", table_meta(job.device, job.length, job.corner, grid), columns)
     for sweep in folder.glob("sweep_*.txt"):
         sweep.unlink()
     return time.monotonic() - start
@@ -326,11 +338,9 @@ def build(out: Path = TABLES_DIR, corners_file: Path = CORNERS_FILE, jobs: int |
     # a table is rebuilt when its generator, the corners or the kit's models are newer
     inputs = [Path(__file__), Path(corners_file), library, library.parent / "continuous" / "models_fet.spice"]
     newest = max(path.stat().st_mtime for path in inputs)
-    pending = []
-    for job in todo:
-        path = out / f"{job.stem}.csv.gz"
-        if force or not path.is_file() or path.stat().st_mtime <= newest:
-            pending.append(job)
+    pending = [job for job in todo
+               if force or not up_to_date(out / f"{job.stem}.csv.gz",
+                                          table_meta(job.device, job.length, job.corner, grid), newest)]
     skipped = len(todo) - len(pending)
 
     workers = jobs or len(os.sched_getaffinity(0))
