@@ -10,8 +10,10 @@ The hour is shared out as follows, on two cores.
 =========================== ======== ===================================================
 part                        share    state
 =========================== ======== ===================================================
-engine, venv and pytest     6 min    venv and pytest 1.5 min measured, engine not built
-op-amp                      12 min   built, 11.0 min measured with the slow trim
+engine, venv and pytest     6 min    4.2 min measured (venv, device tables, pytest),
+                                     sizing not built
+op-amp                      12 min   built, 11.0 min measured with the slow trim,
+                                     12.7 min in a later run
 integrator                  30 min   not built
 comparators                 6 min    not built
 room left                   6 min
@@ -78,6 +80,20 @@ loop and three of its four op-amps, and the settle bench one of its two
 op-amps, its 40 ns window and most of its long run (``doc/opamp.rst``, bench
 length).
 
+With the device tables (commit d1d1323) ``.ci/run`` in a clean clone, pinned to
+two cores with nothing else running on the machine, ended in 1 010 s: venv 45 s,
+``make tables`` 143 s (270 tables, 282 core-seconds of ngspice and table
+writing), ``make`` 2 s, pytest 64 s (101 tests and two listed misses), spec
+538 s and faults 216 s. The engine's part (venv, tables, pytest) is 252 s, 4.2
+minutes of its 6. The op-amp did not change since commit 6230391, yet its spec
+and faults took 754 s against 658 s there, which puts its share at about 12.7
+minutes in this run. We take that as the spread of two-core runs on this machine
+and did not look for another cause.
+
+CI builds the device tables at all 15 corners and not only at the five of the CI
+form, as this page once planned. The whole set takes 143 s on two cores, and the
+sizing picks its worst corners among all 15.
+
 Parts to come
 -------------
 
@@ -86,8 +102,6 @@ Each part adds its line to the table above when it lands.
 ============================== ===================================================
 part                           planned cost on two cores
 ============================== ===================================================
-device tables                  3 devices x 6 lengths x the 5 CI corners, 90 DC
-                               sweeps. ``make tables`` builds all 15 corners
 integrator                     its CI form, with the Monte Carlo rows at
                                ``tt_room`` (20 samples each)
 comparators                    decision time in the gap and the 40-run offset

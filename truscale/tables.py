@@ -100,8 +100,8 @@ def table_name(device: str, length: float, corner: str) -> str:
     return f"{device}_l{length:g}_{corner}.csv.gz"
 
 
-def kit_library(pdk_root: str | None = None) -> Path:
-    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "/opt/pdk")
+def kit_library() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
     library = Path(root) / LIBRARY
     if not library.is_file():
         raise TableError(f"no {kit.NAME} models at {library} (PDK_ROOT={root})")
@@ -113,7 +113,7 @@ def library_section(library: Path, process: str) -> list[str]:
 
     ngspice reads every section of the combined library for a .lib line, which
     took 4 s a run here against 0.2 s for the section's own lines.
-    tests/test_tables.py holds both forms to the same operating point.
+    tests/test_tables_sim.py holds both forms to the same operating point.
     """
     lines = library.read_text().splitlines()
     try:
@@ -192,7 +192,7 @@ def _read_sweep(path: Path, expected: np.ndarray) -> np.ndarray:
     return values[:, 1:]
 
 
-def collect(folder: Path, device: Device, corner: Corner, grid: Grid) -> dict[str, np.ndarray]:
+def collect(folder: Path, corner: Corner, grid: Grid) -> dict[str, np.ndarray]:
     """Reads a finished run folder into the table's columns, one row per (vsb, vds, vgs)."""
     vgs = vgs_grid(corner.vdd)
     rows = {name: [] for name in COLUMNS}
@@ -214,8 +214,9 @@ def collect(folder: Path, device: Device, corner: Corner, grid: Grid) -> dict[st
             rows["cgd"].append(-saved["cgd"] + saved["cgdo"])
 
     columns = {name: np.concatenate(parts) for name, parts in rows.items() if parts}
-    if np.any(columns["id"] <= 0) or np.any(columns["cgg"] <= 0) or np.any(columns["gds"] <= 0):
-        raise TableError(f"{folder}: a drain current, gate capacitance or output conductance is not positive")
+    for name in ("id", "gm", "gds", "gmb", "cgg"):
+        if np.any(columns[name] <= 0):
+            raise TableError(f"{folder}: a value of {name} is not positive")
     columns["gm_id"] = columns["gm"] / columns["id"]
     columns["id_w"] = columns["id"] / WIDTH
     columns["ft"] = columns["gm"] / (2 * math.pi * columns["cgg"])
@@ -297,7 +298,7 @@ def run_job(job: Job, out: Path, library: Path, grid: Grid) -> float:
     if done.returncode != 0 or re.search(r"(?i)\berror\b", done.stdout + done.stderr):
         raise TableError(f"{folder}: ngspice reported an error (see ngspice.log)")
 
-    columns = collect(folder, job.device, job.corner, grid)
+    columns = collect(folder, job.corner, grid)
     write_table(out / f"{job.stem}.csv.gz", table_meta(job.device, job.length, job.corner, grid), columns)
     for sweep in folder.glob("sweep_*.txt"):
         sweep.unlink()
