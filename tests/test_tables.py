@@ -6,6 +6,7 @@ import pytest
 
 from conftest import CASES
 from truscale import tables
+from truscale.cli import main
 from truscale.lookup import GREATEST, LEAST, Tables, read_table
 from truscale.tables import TableError
 
@@ -274,3 +275,14 @@ def test_bad_corners_file_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(TableError, match=message):
         tables.load_corners(path)
+
+
+# the command's grid options
+
+@pytest.mark.parametrize("text", ["0.2,x", "0.6,0.2", "0.2,0.2", "-0.1,0.2", "nan"])
+def test_bad_grid_option_fails(tmp_path, capsys, text):
+    with pytest.raises(SystemExit) as stop:
+        main(["tables", "--out", str(tmp_path), "--vds", text])
+    assert stop.value.code == 2
+    assert "--vds" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
