@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout venv tables plots test signoff-release release
+.PHONY: all netlist layout venv tables plots proof test signoff-release release
 
 all: netlist layout
 
@@ -38,10 +38,14 @@ layout:
 	$(MAGIC) layout/opamp.tcl </dev/null
 	@test -s build/opamp/opamp.gds || { echo "make layout: layout/opamp.tcl wrote no build/opamp/opamp.gds" >&2; exit 1; }
 
+proof: venv
+	$(PYTHON) -m truscale proof
+
 test: venv tables
 	@$(PYTHON) -m pytest; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests, which counts as a failure" >&2; fi; \
 	exit $$status
+	$(PYTHON) -m truscale proof
 	signoff run signoff/opamp.toml
 
 # every corner of the specification; a release cut leaves nothing open

@@ -43,14 +43,24 @@ def root() -> Path:
     return ROOT
 
 
-def run_figure(folder: Path, deck: str, figure: str, timeout: int = 600) -> float:
-    """Runs a deck in its own folder with one ngspice thread and returns the one figure it prints."""
+def run_figures(folder: Path, deck: str, figures: list[str], timeout: int = 600,
+                files: dict[str, str] | None = None) -> dict[str, float]:
+    """Runs a deck in its own folder with one ngspice thread and returns the figures it prints, each once."""
     folder.mkdir()
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=timeout)
-    found = re.findall(rf"(?m)^{figure} = (\S+)", done.stdout)
-    if done.returncode != 0 or len(found) != 1:
-        raise RuntimeError(f"{folder.name}: ngspice gave no {figure}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return float(found[0])
+    values = {}
+    for figure in figures:
+        found = re.findall(rf"(?m)^{figure} = (\S+)", done.stdout)
+        if done.returncode != 0 or len(found) != 1:
+            raise RuntimeError(f"{folder.name}: ngspice gave no {figure}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        values[figure] = float(found[0])
+    return values
+
+
+def run_figure(folder: Path, deck: str, figure: str, timeout: int = 600) -> float:
+    return run_figures(folder, deck, [figure], timeout)[figure]

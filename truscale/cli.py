@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from truscale import opamp, tables
+from truscale import network, opamp, proof, tables
+from truscale.equations import EquationError
 from truscale.sizes import SizesError, load
 
 CELLS = {"opamp": opamp}
@@ -38,6 +39,24 @@ def build_tables(arguments) -> int:
     )
 
 
+def run_proof(arguments) -> int:
+    stage, table = proof.figures(arguments.cs, arguments.ci_ratio)
+    print(proof.report(stage, table))
+    return 1 if proof.failures(table) else 0
+
+
+def feedback(arguments) -> int:
+    sizes = load(arguments.sizes, opamp.KINDS)
+    values = network.Network.from_values(sizes.network, cin=arguments.cin, cpx=arguments.cpx,
+                                         cpa=arguments.cpa, cpo=arguments.cpo)
+    print(f"{arguments.sizes}: Cos = {values.cos:g} fF, Cin = {values.cin:g} fF, "
+          f"parasitics {values.cpx:g}, {values.cpa:g} and {values.cpo:g} fF at x, the op-amp input and the output")
+    print(network.report(values))
+    equal = values.with_equal_beta()
+    print(f"\nCos for equal beta in phi1 and phi2: {equal.cos:.1f} fF (beta {equal.beta('hold'):.4f})")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="truscale")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -60,9 +79,22 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--force", action="store_true", help="rebuild tables that are up to date")
     command.set_defaults(run=build_tables)
 
+    command = commands.add_parser("proof", help="recompute the paper's power-overhead figures")
+    command.add_argument("--cs", type=float, default=500.0, help="sampling capacitor in fF (default 500)")
+    command.add_argument("--ci-ratio", type=float, default=2.5, help="CI over Cs (default 2.5)")
+    command.set_defaults(run=run_proof)
+
+    command = commands.add_parser("feedback", help="beta and load of the integrator's network in every phase")
+    command.add_argument("--sizes", default="sizes/opamp.toml", help="sizes file whose [network] is used")
+    command.add_argument("--cin", type=float, required=True, help="op-amp input capacitance in fF, per side")
+    command.add_argument("--cpx", type=float, default=0.0, help="parasitic at x in fF (default 0)")
+    command.add_argument("--cpa", type=float, default=0.0, help="parasitic at the op-amp input in fF (default 0)")
+    command.add_argument("--cpo", type=float, default=0.0, help="parasitic at the output in fF (default 0)")
+    command.set_defaults(run=feedback)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (SizesError, tables.TableError) as error:
+    except (SizesError, tables.TableError, EquationError) as error:
         print(f"truscale: {error}", file=sys.stderr)
         return 1
