@@ -48,16 +48,20 @@ def failures(table: list[Figure]) -> list[Figure]:
 
 
 def report(stage: PaperStage, table: list[Figure]) -> str:
+    inputs = [
+        ("beta without companding (eq. 7)", f"{stage.beta_plain():.4f}"),
+        ("beta with companding (eq. 2)", f"{stage.beta_phi2(stage.g1_max):.4f}"),
+        ("beta in phi1 (eq. 1)", f"{stage.beta_phi1():.4f}"),
+        ("Cos (eq. 6)", f"{stage.cos():.1f} fF"),
+        ("load without companding (eq. 8)", f"{stage.load_plain():.1f} fF"),
+        (f"load in phi1 (eq. 3, g2 = {stage.g2_max})", f"{stage.load_phi1(stage.g2_max):.1f} fF"),
+    ]
+    width = max(len(label) for label, _ in inputs)
     lines = [
         f"Proof: {PAPER}, sections III and IV",
         f"intermediate stage, Cs = {stage.cs:g} fF, CI = {stage.ci:g} fF, g1 and g2 up to {stage.g1_max}",
         "",
-        f"  beta without companding (eq. 7)   {stage.beta_plain():.4f}",
-        f"  beta with companding (eq. 2)      {stage.beta_phi2(stage.g1_max):.4f}",
-        f"  beta in phi1 (eq. 1)              {stage.beta_phi1():.4f}",
-        f"  Cos (eq. 6)                       {stage.cos():.1f} fF",
-        f"  load without companding (eq. 8)   {stage.load_plain():.1f} fF",
-        f"  load in phi1 (eq. 3, g2 = {stage.g2_max})       {stage.load_phi1(stage.g2_max):.1f} fF",
+        *(f"  {label.ljust(width)}   {value}" for label, value in inputs),
         "",
     ]
     rows = [("figure", "truscale", "paper", "difference", "tolerance", "source", "")]
