@@ -75,8 +75,9 @@ First review
      - medium
      - The damping capacitor no longer loads phi1. The op-amp benches take every
        network from the sizes file.
-     - the op-amp loop bench's four networks; the engine's load test at g2 = 1 and
-       2 is not built yet
+     - the op-amp loop bench's four networks; ``tests/test_network.py``, which
+       holds the engine's phi1 and phi2 loads against a hand calculation at
+       g2 = 1 and 2 and against an ngspice AC run of the same network
    * - R8
      - lvt transmission gates at 0.75 V are off at ss, -20 C.
      - high
@@ -228,9 +229,13 @@ nfet fast, and ``fs`` the reverse, so the slowest pfet corner is ``sf_cold``.
      - Cos = 600 fF equalises beta between the phases only for Cin near 110 fF.
        With our pair's 220 to 290 fF it is off by 8 to 13 %.
      - low
-     - The engine will solve Cos with Cin from its tables. Until then the bench
-       networks use 600 fF from the sizes file.
-     - ``engine:equations`` on the pending list
+     - The engine now solves Cos for equal beta with Cin and the parasitics as
+       inputs. It gives 600.9 fF for Cin = 110 fF, which confirms the finding,
+       and 682.6 fF for Cin = 250 fF (``doc/engine.rst``). The bench networks
+       keep 600 fF from the sizes file until the engine sizes the op-amp and the
+       network with Cin from its tables.
+     - ``tests/test_network.py`` for the solution; ``engine:opamp_sizing`` and
+       ``integrator:cells:network`` on the pending list for the cell's value
 
 Review of the replica-biased common-mode feedback
 -------------------------------------------------

@@ -9,9 +9,9 @@ Two commands cover the normal work:
 | command | result |
 |---|---|
 | `make` | writes the netlists from the sizes and draws the layouts into `build/` |
-| `make test` | builds the device tables if they are out of date, runs pytest, then `signoff run signoff/opamp.toml` in the CI form |
+| `make test` | builds the device tables if they are out of date, runs pytest and the proof (`truscale proof`), then `signoff run signoff/opamp.toml` in the CI form |
 
-`make netlist`, `make layout`, `make tables` and `make venv` run the parts on their own, and `make signoff-release` and `make release` run the release form (below). `make tables` sweeps every device, L and corner in ngspice into `build/tables/` (`doc/tables.rst`), and `make plots` draws the pictures of `doc/tables.rst` from them. Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'` (`make plots` adds matplotlib). `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and the device tables and runs `make` and `make test`.
+`make netlist`, `make layout`, `make tables`, `make proof` and `make venv` run the parts on their own, and `make signoff-release` and `make release` run the release form (below). `make tables` sweeps every device, L and corner in ngspice into `build/tables/` (`doc/tables.rst`), and `make plots` draws the pictures of `doc/tables.rst` from them. Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'` (`make plots` adds matplotlib). `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and the device tables and runs `make` and `make test`.
 
 `signoff` is the sign-off tool of the machine. It is installed there and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits 0 when everything that fails is listed in `signoff/pending`. `make test` then passes although the block is still open.
 
@@ -69,6 +69,12 @@ The kit's junction formulas (`ad`, `as`, `pd`, `ps`) and its other defaults come
 
 `benches/opamp_network.inc` carries the `[network]` capacitors as `.param` lines in farads (`cs`, `cia`, `cib`, `cd`, `cnext`) and the trim's steering resistor length `trim_l` in um, which the mismatch bench copies to read the trim's full-scale drop. Cos appears there as `coffset`, because ngspice reads `cos` in an expression as the cosine function.
 
+## Companding equations and the proof
+
+The engine carries the integrator's feedback factor and loads in the paper's form (equations 1 to 8 of "Syllabic companding switched-capacitor baseband filter for WLAN 802.11a/g", section III) and in the form of our own network, with every phase, gain state and update cycle, the op-amp's input capacitance and the parasitics (`doc/engine.rst`). `truscale proof` recomputes the paper's power figures from Cs = 500 fF and CI = 2.5 Cs and prints them beside the paper's values. It exits with status 1 when a figure lies more than 3 % from the paper's, and `make test` runs it. `truscale feedback --cin 250` prints beta and the load of every configuration for the `[network]` table of `sizes/opamp.toml` with an op-amp input capacitance of 250 fF per side (`--cpx`, `--cpa` and `--cpo` add parasitics), and the Cos that makes beta equal in both phases. A negative, zero or missing capacitor stops either command with a message that names it:
+
+    truscale: cs: expected a positive capacitance in fF, got -500.0
+
 ## Device tables
 
 `truscale tables` (`make tables`) sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at six lengths each and at the 15 corners of the integrator's specification, one single-threaded ngspice run per table spread over the cores, and writes 270 compressed CSV tables to `build/tables/`. It prints a line per table with its run time and the total, and keeps the tables that are newer than their inputs. `truscale.lookup.Tables` reads them back and returns any column (gm/ID, ID/W, fT, gain, the capacitances and more) at a VGS or a gm/ID, a VDS and a VSB, or the worst corner of a column. A point outside the sweep, a missing or garbled table and a table of another device stop with an error. `doc/tables.rst` describes the grid, the columns and the check against a separate simulation.
@@ -95,7 +101,7 @@ Every Python package was installed from PyPI, so none needs a stand-in. The mode
 
 | path | contents |
 |---|---|
-| `truscale/` | the engine and the netlist generators (`sizes.py`, `kit.py`, `opamp.py`, `tables.py`, `lookup.py`, `cli.py`) |
+| `truscale/` | the engine and the netlist generators (`sizes.py`, `kit.py`, `opamp.py`, `tables.py`, `lookup.py`, `equations.py`, `network.py`, `proof.py`, `cli.py`) |
 | `sizes/` | device sizes and network capacitors, one TOML file per cell |
 | `netlist/` | generated schematic netlists |
 | `layout/` | Magic Tcl layout generators |
