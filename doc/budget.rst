@@ -10,8 +10,8 @@ The hour is shared out as follows, on two cores.
 =========================== ======== ===================================================
 part                        share    state
 =========================== ======== ===================================================
-engine, venv and pytest     6 min    4.2 min measured (venv, device tables, pytest),
-                                     sizing not built
+engine, venv and pytest     6 min    3.6 min measured (venv, device tables, pytest
+                                     and the proof), sizing not built
 op-amp                      12 min   built, 11.0 min measured with the slow trim,
                                      12.7 min in a later run
 integrator                  30 min   not built
@@ -89,6 +89,14 @@ minutes of its 6. The op-amp did not change since commit 6230391, yet its spec
 and faults took 754 s against 658 s there, which puts its share at about 12.7
 minutes in this run. We take that as the spread of two-core runs on this machine
 and did not look for another cause.
+
+With the companding equations and the proof (commit 089cf6d) ``.ci/run`` in a
+clean clone, pinned to two cores with nothing else running on the machine, ended
+in 713 s: venv 32 s, ``make tables`` 123 s, ``make`` 3 s, pytest 62 s (181 tests
+and two listed misses), the proof under a second, spec 351 s and faults 138 s.
+The equations' 75 tests take about 2 s of that, and the ngspice run among them
+well under a second. The engine's part (venv, tables, pytest, proof) is 217 s,
+3.6 minutes of its 6.
 
 CI builds the device tables at all 15 corners and not only at the five of the CI
 form, as this page once planned. The whole set takes 143 s on two cores, and the
