@@ -56,9 +56,6 @@ class PaperStage:
         _gain("g1_max", self.g1_max, max(GAINS))
         _gain("g2_max", self.g2_max, max(GAINS))
 
-    def gains(self) -> tuple[int, ...]:
-        return tuple(gain for gain in GAINS if gain <= self.g1_max)
-
     def dummy(self, g1: int) -> float:
         """Dummy capacitance on the summing node in state g1."""
         return (self.g1_max - _gain("g1", g1, self.g1_max)) * self.cs
