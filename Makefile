@@ -5,9 +5,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout venv tables plots proof test signoff-release release
+.PHONY: all netlist layout venv tables plots proof engine engine-check test signoff-release release
 
-all: netlist layout
+all: netlist layout engine
 
 venv: $(VENV)/.installed
 
@@ -41,11 +41,28 @@ layout:
 proof: venv
 	$(PYTHON) -m truscale proof
 
-test: venv tables
+# The engine's op-amp sizes, beside the hand sizes of sizes/opamp.toml until
+# the cell is rebuilt from them. They are remade when the engine or the sizes
+# change.
+ENGINE_SIZES := build/engine/opamp.toml
+
+engine: $(ENGINE_SIZES)
+
+$(ENGINE_SIZES): $(VENV)/.installed sizes/opamp.toml $(wildcard truscale/*.py) | tables
+	$(PYTHON) -m truscale size opamp
+
+# The predictions against the engine's test amplifier in ngspice. It reads
+# the sizes as they are, because the pfet_table_for_nfet fault runs it on a
+# patched copy whose engine must not size again.
+engine-check:
+	$(PYTHON) -m truscale check opamp
+
+test: venv tables engine
 	@$(PYTHON) -m pytest; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests, which counts as a failure" >&2; fi; \
 	exit $$status
 	$(PYTHON) -m truscale proof
+	$(PYTHON) -m truscale check opamp
 	signoff run signoff/opamp.toml
 
 # every corner of the specification; a release cut leaves nothing open

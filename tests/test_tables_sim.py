@@ -145,6 +145,102 @@ def test_missing_section_fails():
         tables.library_section(LIBRARY, "nokit")
 
 
+# finger widths and junctions, from small tables built here
+
+SMALL_GRID = tables.Grid((0.3, 0.6), (0.0, 0.6))
+
+
+def build_small(folder, device, length, widths) -> Tables:
+    for width in widths:
+        status = tables.build(out=folder, corners_file=ROOT / tables.CORNERS_FILE, jobs=1, devices=[device],
+                              lengths=[length], corner_names=["tt_room"], grid=SMALL_GRID, width=width)
+        assert status == 0
+    return Tables(folder, ROOT / tables.CORNERS_FILE)
+
+
+def section_deck(title: str, body: str) -> str:
+    section = "\n".join(tables.library_section(LIBRARY, "tt"))
+    return f"* {title}\n{section}\n.temp 27\n{body}"
+
+
+def figures(output: str, names) -> dict[str, float]:
+    found = {name: re.findall(rf"(?m)^{name} = (\S+)", output) for name in names}
+    if any(len(values) != 1 for values in found.values()):
+        raise RuntimeError(f"a figure is missing\n{output[-2000:]}")
+    return {name: float(values[0]) for name, values in found.items()}
+
+
+# The kit's models are binned in W. Both widths fall in other bins than 5 um,
+# so the 5 um table scaled up must miss by more than the tolerance.
+@pytest.mark.parametrize("device, length, width", [("nfet_01v8_lvt", 0.15, 8.0), ("pfet_01v8_lvt", 0.75, 1.0)])
+def test_current_of_fingers_matches_an_operating_point(tmp_path, device, length, width):
+    fingers = 3
+    sign = -1 if device.startswith("pfet") else 1
+    built = build_small(tmp_path / "tables", device, length, (width, tables.WIDTH))
+
+    body = f"""vg g 0 {0.7 * sign:g}
+vd d 0 {0.6 * sign:g}
+vb b 0 0
+xm d g 0 b sky130_fd_pr__{device} w={fingers * width:g} l={length:g} nf={fingers}
+.control
+set numdgt=8
+op
+let drain = abs(i(vd))
+echo "id = $&drain"
+.endc
+.end
+"""
+    output = run_deck(tmp_path / "op", section_deck(f"{device} of {fingers} fingers", body))
+    simulated = figures(output, ["id"])["id"]
+
+    found = built.current(device, "tt_room", length, width, fingers, vgs=0.7, vds=0.6)
+    scaled = fingers * width / tables.WIDTH * built.lookup(device, "tt_room", length, "id", vgs=0.7, vds=0.6)
+    print(f"{device} L={length:g} {fingers} x {width:g} um: simulated {simulated:.5g} A, "
+          f"table {found:.5g} A ({100 * (found / simulated - 1):+.2f} %), "
+          f"5 um table scaled {scaled:.5g} A ({100 * (scaled / simulated - 1):+.2f} %)")
+    assert abs(found / simulated - 1) < 0.03
+    assert abs(scaled / simulated - 1) > 0.03
+
+
+# Driving the drain and reading the bulk current gives the junction plus the
+# intrinsic drain-bulk term, which is 1 % of it or less in saturation.
+CDB_TOLERANCE = 0.03
+
+
+@pytest.mark.parametrize("device, length", [("nfet_01v8_lvt", 0.5), ("pfet_01v8_lvt", 1.0)])
+def test_junction_capacitance_matches_an_ac_simulation(tmp_path, device, length):
+    sign = -1 if device.startswith("pfet") else 1
+    built = build_small(tmp_path / "tables", device, length, (tables.WIDTH,))
+
+    # one 0.29 um strip on each side of a 5 um finger, in um and um2
+    body = f"""vg g 0 {0.7 * sign:g}
+vd d 0 {0.6 * sign:g} ac 1
+vb b 0 0
+xm d g 0 b sky130_fd_pr__{device} w=5 l={length:g} nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+.control
+set numdgt=8
+ac lin 1 1e6 1e6
+let cdb = abs(imag(i(vb)))/(2*pi*1e6)
+echo "cdb = $&cdb"
+.endc
+.end
+"""
+    output = run_deck(tmp_path / "ac", section_deck(f"{device} drain driven", body))
+    simulated = figures(output, ["cdb"])["cdb"]
+
+    table = built.table(device, length, "tt_room")
+    cdb = table.at("cdb", vgs=0.7, vds=0.6)
+    error = cdb / simulated - 1
+    print(f"{device} L={length:g}: cdb table {cdb:.4g} F, AC {simulated:.4g} F, {100 * error:+.2f} %")
+    assert abs(error) < CDB_TOLERANCE
+
+    # the source junction at the same reverse bias, with the same strip
+    csb = table.at("csb", vgs=0.7, vds=0.3, vsb=0.6)
+    print(f"{device} L={length:g}: csb at VSB 0.6 V {csb:.4g} F against cdb at VDS 0.6 V")
+    assert csb == pytest.approx(cdb, rel=0.01)
+
+
 # the builder
 
 def build(tmp_path, *extra) -> int:
@@ -205,3 +301,31 @@ def test_failed_run_fails_the_build(tmp_path, monkeypatch, capsys):
     assert "tables: 0 built, 0 already built, 1 failed" in captured.out
     assert "nfet_03v3_nvt L=1 um tt_room" in captured.err and "ngspice reported an error" in captured.err
     assert not (tmp_path / "tables" / "nfet_03v3_nvt_l1_tt_room.csv.gz").exists()
+
+
+@pytest.mark.parametrize("extra, message", [
+    (["--device", "nfet_03v3_nvt", "--length", "1.0"], "L=1 um is outside the models of the chosen devices"),
+    (["--device", "pfet_01v8_lvt", "--length", "0.15"], "L=0.15 um is outside the models"),
+    (["--device", "nfet_01v8_lvt", "--width", "0.2"], "nfet_01v8_lvt: W=0.2 um is outside its models"),
+    (["--device", "nfet_03v3_nvt", "--width", "nan"], "nfet_03v3_nvt: W=nan um is outside its models"),
+])
+def test_build_outside_the_models_fails(tmp_path, capsys, extra, message):
+    (tmp_path / "corners.toml").write_text('[[corner]]\nname = "tt_room"\nprocess = "tt"\nvdd = 1.5\ntemp = 27\n')
+    assert main(["tables", "--out", str(tmp_path / "tables"), "--corners", str(tmp_path / "corners.toml"),
+                 *extra]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "tables").exists()
+
+
+def test_build_of_another_width_and_length(tmp_path, capsys):
+    (tmp_path / "corners.toml").write_text('[[corner]]\nname = "tt_room"\nprocess = "tt"\nvdd = 1.5\ntemp = 27\n')
+    assert main(["tables", "--out", str(tmp_path / "tables"), "--corners", str(tmp_path / "corners.toml"),
+                 "--device", "nfet_03v3_nvt", "--length", "0.65", "--width", "8", "--vds", "0.2,0.6",
+                 "--vsb", "0,0.2"]) == 0
+    assert "nfet_03v3_nvt L=0.65 um W=8 um tt_room" in capsys.readouterr().out
+    found = Tables(tmp_path / "tables", tmp_path / "corners.toml").table("nfet_03v3_nvt", 0.65, "tt_room", 8)
+    assert found.path.name == "nfet_03v3_nvt_l0.65_w8_tt_room.csv.gz"
+    assert found.meta["w"] == "8"
+    deck = tmp_path / "tables" / "runs" / "nfet_03v3_nvt_l0.65_w8_tt_room" / "sweep.sp"
+    assert "w=8 l=0.65 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58" in deck.read_text()
+    assert found.values["id_w"] == pytest.approx(found.values["id"] / 8, rel=1e-6)

@@ -10,8 +10,8 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator, interp1d
 
 from truscale import kit
-from truscale.tables import (COLUMNS, CORNERS_FILE, DEVICES, HEADER_KEYS, TABLES_DIR, TableError, load_corners,
-                             table_name)
+from truscale.tables import (COLUMNS, CORNERS_FILE, DEVICES, HEADER_KEYS, TABLES_DIR, WIDTH, TableError,
+                             load_corners, table_name)
 
 LEAST = "least"
 GREATEST = "greatest"
@@ -52,7 +52,11 @@ class Table:
 
     @property
     def label(self) -> str:
-        return f"{self.meta['device']} L={self.meta['l']} um at {self.meta['corner']}"
+        return f"{self.meta['device']} L={self.meta['l']} um W={self.meta['w']} um at {self.meta['corner']}"
+
+    @property
+    def width(self) -> float:
+        return float(self.meta["w"])
 
     def _interpolator(self, column: str) -> RegularGridInterpolator:
         if column not in self._interpolators:
@@ -108,8 +112,18 @@ class Table:
         return float(interp1d(branch[::-1], self.vgs[peak:][::-1])(gm_id))
 
 
+def _check_columns(path: Path, names: list[str]) -> None:
+    if tuple(names) == COLUMNS:
+        return
+    missing = [name for name in COLUMNS if name not in names]
+    if missing and all(name in COLUMNS for name in names):
+        raise TableError(f"{path}: no {', '.join(missing)} column, as in a table of an older generator "
+                         f"(make tables rebuilds it)")
+    raise TableError(f"{path}: the columns are not {','.join(COLUMNS)}")
+
+
 def read_table(path: Path, device: str | None = None, length: float | None = None,
-               corner: str | None = None) -> Table:
+               corner: str | None = None, width: float | None = None) -> Table:
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no table {path} (make tables builds it)")
@@ -130,8 +144,13 @@ def read_table(path: Path, device: str | None = None, length: float | None = Non
         raise TableError(f"{path}: the header names L={meta['l']} um, not {length:g}")
     if corner is not None and meta["corner"] != corner:
         raise TableError(f"{path}: the header names corner {meta['corner']}, not {corner}")
-    if tuple(lines[1].split(",")) != COLUMNS:
-        raise TableError(f"{path}: the columns are not {','.join(COLUMNS)}")
+    try:
+        listed_width = float(meta["w"])
+    except ValueError:
+        raise TableError(f"{path}: the header's w {meta['w']!r} is not a number") from None
+    if width is not None and not math.isclose(listed_width, width):
+        raise TableError(f"{path}: the header names W={meta['w']} um, not {width:g}")
+    _check_columns(path, lines[1].split(","))
 
     try:
         data = np.loadtxt(lines[2:], delimiter=",", ndmin=2)
@@ -173,23 +192,43 @@ class Tables:
         self.corners = [corner.name for corner in load_corners(corners_file)]
         self._tables: dict[tuple, Table] = {}
 
-    def table(self, device: str, length: float, corner: str) -> Table:
+    def table(self, device: str, length: float, corner: str, width: float = WIDTH) -> Table:
+        """The table of one finger of this width; a length off the standard grid needs a table built for it."""
         if device not in DEVICES:
             raise TableError(f"{device!r} is not a device of the tables ({', '.join(DEVICES)})")
-        lengths = DEVICES[device].lengths
-        if not any(math.isclose(length, value) for value in lengths):
-            raise TableError(f"{device}: L={length:g} um is not swept ({', '.join(f'{value:g}' for value in lengths)})")
         if corner not in self.corners:
             raise TableError(f"{corner!r} is not a corner of the tables ({', '.join(self.corners)})")
 
-        key = (device, round(length, 6), corner)
-        if key not in self._tables:
-            path = self.folder / table_name(device, length, corner)
-            self._tables[key] = read_table(path, device, length, corner)
+        key = (device, round(length, 6), round(width, 6), corner)
+        if key in self._tables:
+            return self._tables[key]
+
+        path = self.folder / table_name(device, length, corner, width)
+        lengths = DEVICES[device].lengths
+        standard = any(math.isclose(length, value) for value in lengths)
+        if not path.is_file():
+            if not math.isclose(width, WIDTH):
+                raise TableError(f"{device}: no table of W={width:g} um at L={length:g} um and {corner} ({path}). "
+                                 f"The kit's models are binned in W, so the {WIDTH:g} um table does not stand "
+                                 f"in for it (truscale tables --device {device} --length {length:g} "
+                                 f"--width {width:g} builds it)")
+            if not standard:
+                grid = ", ".join(f"{value:g}" for value in lengths)
+                raise TableError(f"{device}: L={length:g} um is not swept ({grid}) and there is no table {path} "
+                                 f"(truscale tables --length builds it)")
+        self._tables[key] = read_table(path, device, length, corner, width)
         return self._tables[key]
 
     def lookup(self, device: str, corner: str, length: float, column: str, **point) -> float:
         return self.table(device, length, corner).at(column, **point)
+
+    def current(self, device: str, corner: str, length: float, width: float, fingers: int, *,
+                vgs: float, vds: float, vsb: float = 0.0) -> float:
+        """Drain current of `fingers` fingers, each `width` um wide, from the table of that finger width."""
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise TableError(f"{device}: the finger count must be a whole number of 1 or more, got {fingers!r}")
+        table = self.table(device, length, corner, width)
+        return fingers * table.at("id", vgs=vgs, vds=vds, vsb=vsb)
 
     def worst(self, device: str, length: float, column: str, sense: str, corners: list[str] | None = None,
               **point) -> tuple[str, float]:

@@ -3,7 +3,7 @@
 import math
 import tomllib
 from collections.abc import Mapping
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from truscale import kit
@@ -37,6 +37,7 @@ class Sizes:
     supply: dict[str, float]
     network: dict[str, float]
     devices: dict[str, Device]
+    ratios: dict[str, float] = field(default_factory=dict)
 
 
 def _is_number(value) -> bool:
@@ -155,6 +156,14 @@ def load(path: str | Path, topology: Mapping[str, str]) -> Sizes:
         if device is not None:
             devices[name] = device
 
+    # ratios of the auxiliary circuits, written by the engine
+    ratios = data.get("ratios", {})
+    if not isinstance(ratios, dict):
+        errors.append("[ratios]: expected a table")
+        ratios = {}
+    for key, value in ratios.items():
+        _positive("ratios", key, value, errors)
+
     if errors:
         raise SizesError("\n".join(f"{path}: {error}" for error in errors))
-    return Sizes(path, data["kit"], dict(supply), network, devices)
+    return Sizes(path, data["kit"], dict(supply), network, devices, dict(ratios))

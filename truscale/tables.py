@@ -24,14 +24,21 @@ TABLES_DIR = Path("build/tables")
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 WIDTH = 5.0
+
+# Diffusion beyond the gate on each side of a finger, in um. The swept finger
+# gets one strip as drain and one as source, and a device of nf fingers has
+# nf // 2 + 1 drain and (nf + 1) // 2 source strips (drains on the even
+# contacts, as layout/parts.tcl places them).
+DIFFUSION = 0.29
+
 VGS_STEP = 0.01
 VDS = (0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5)
 VSB = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75)
 
 # values ngspice gives for the model instance, in the order of the sweep files
-SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd", "capbs", "cdg")
 
-COLUMNS = ("vsb", "vds", "vgs", "id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd",
+COLUMNS = ("vsb", "vds", "vgs", "id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdb", "csb", "cdg",
            "gm_id", "id_w", "ft", "gain")
 
 HEADER_KEYS = ("kit", "device", "l", "w", "nf", "corner", "process", "temp", "vdd", "vds", "vsb")
@@ -48,13 +55,16 @@ class Device:
     name: str
     polarity: str
     lengths: tuple[float, ...]
+    length_range: tuple[float, float] = (0.0, math.inf)
+    width_range: tuple[float, float] = (0.0, math.inf)
 
 
-# The native device's models end at L = 0.908 um in this kit.
+# L and W ranges of the kit's model bins, in um. The native device's models
+# end at L = 0.908 um.
 DEVICES = {
-    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", (0.15, 0.25, 0.35, 0.5, 1.0, 2.0)),
-    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)),
-    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", (0.5, 0.55, 0.6, 0.7, 0.8, 0.9)),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", (0.15, 0.25, 0.35, 0.5, 1.0, 2.0), (0.15, 20.2), (0.42, 1010)),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", (0.35, 0.5, 0.75, 1.0, 1.5, 2.0), (0.35, 20.2), (0.42, 1010)),
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", (0.5, 0.55, 0.6, 0.7, 0.8, 0.9), (0.5, 0.908), (0.42, 101)),
 }
 
 
@@ -96,8 +106,15 @@ def load_corners(path: Path = CORNERS_FILE) -> list[Corner]:
     return corners
 
 
-def table_name(device: str, length: float, corner: str) -> str:
-    return f"{device}_l{length:g}_{corner}.csv.gz"
+def table_name(device: str, length: float, corner: str, width: float = WIDTH) -> str:
+    if math.isclose(width, WIDTH):
+        return f"{device}_l{length:g}_{corner}.csv.gz"
+    return f"{device}_l{length:g}_w{width:g}_{corner}.csv.gz"
+
+
+def diffusion_strip(width: float) -> dict[str, float]:
+    """Area (um2) and perimeter (um) of one diffusion strip beside a finger, as the kit's subcircuits take them."""
+    return {"area": width * DIFFUSION, "perimeter": 2 * (width + DIFFUSION)}
 
 
 def kit_library() -> Path:
@@ -141,18 +158,24 @@ def _instance(device: Device) -> str:
     return f"m.xm.msky130_fd_pr__{device.name}"
 
 
-def sweep_deck(device: Device, length: float, corner: Corner, section: list[str], grid: Grid) -> str:
+def sweep_deck(device: Device, length: float, corner: Corner, section: list[str], grid: Grid,
+               width: float = WIDTH) -> str:
     sign = -1 if device.polarity == "p" else 1
     vectors = " ".join(f"@{_instance(device)}[{name}]" for name in SAVED)
 
+    # the kit's .option scale=1u makes these um and um2
+    strip = diffusion_strip(width)
+    geometry = (f"w={width:g} l={length:g} nf=1 ad={strip['area']:.6g} as={strip['area']:.6g} "
+                f"pd={strip['perimeter']:.6g} ps={strip['perimeter']:.6g}")
+
     lines = [
-        f"* {device.name} L={length:g} um W={WIDTH:g} um at {corner.name}, written by {GENERATOR}",
+        f"* {device.name} L={length:g} um W={width:g} um at {corner.name}, written by {GENERATOR}",
         *section,
         f".temp {corner.temp:g}",
         "vg g 0 0",
         "vd d 0 0",
         "vb b 0 0",
-        f"xm d g 0 b sky130_fd_pr__{device.name} w={WIDTH:g} l={length:g} nf=1",
+        f"xm d g 0 b sky130_fd_pr__{device.name} {geometry}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -192,7 +215,7 @@ def _read_sweep(path: Path, expected: np.ndarray) -> np.ndarray:
     return values[:, 1:]
 
 
-def collect(folder: Path, corner: Corner, grid: Grid) -> dict[str, np.ndarray]:
+def collect(folder: Path, corner: Corner, grid: Grid, width: float = WIDTH) -> dict[str, np.ndarray]:
     """Reads a finished run folder into the table's columns, one row per (vsb, vds, vgs)."""
     vgs = vgs_grid(corner.vdd)
     rows = {name: [] for name in COLUMNS}
@@ -213,12 +236,20 @@ def collect(folder: Path, corner: Corner, grid: Grid) -> dict[str, np.ndarray]:
             rows["cgs"].append(-saved["cgs"] + saved["cgso"])
             rows["cgd"].append(-saved["cgd"] + saved["cgdo"])
 
+            # junctions only, the intrinsic bulk charge is not in these
+            rows["cdb"].append(np.abs(saved["capbd"]))
+            rows["csb"].append(np.abs(saved["capbs"]))
+
+            # The drain charge's gate derivative, which delays the drain current near fT.
+            # It is negative in ngspice's sign and kept as a magnitude like the others.
+            rows["cdg"].append(-saved["cdg"])
+
     columns = {name: np.concatenate(parts) for name, parts in rows.items() if parts}
-    for name in ("id", "gm", "gds", "gmb", "cgg"):
+    for name in ("id", "gm", "gds", "gmb", "cgg", "cdb", "csb"):
         if np.any(columns[name] <= 0):
             raise TableError(f"{folder}: a value of {name} is not positive")
     columns["gm_id"] = columns["gm"] / columns["id"]
-    columns["id_w"] = columns["id"] / WIDTH
+    columns["id_w"] = columns["id"] / width
     columns["ft"] = columns["gm"] / (2 * math.pi * columns["cgg"])
     columns["gain"] = columns["gm"] / columns["gds"]
     return columns
@@ -242,9 +273,9 @@ def write_table(path: Path, meta: dict[str, str], columns: dict[str, np.ndarray]
     partial.replace(path)
 
 
-def table_meta(device: Device, length: float, corner: Corner, grid: Grid) -> dict[str, str]:
+def table_meta(device: Device, length: float, corner: Corner, grid: Grid, width: float = WIDTH) -> dict[str, str]:
     return {
-        "kit": kit.NAME, "device": device.name, "l": f"{length:g}", "w": f"{WIDTH:g}", "nf": "1",
+        "kit": kit.NAME, "device": device.name, "l": f"{length:g}", "w": f"{width:g}", "nf": "1",
         "corner": corner.name, "process": corner.process, "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
         "vds": ",".join(f"{value:g}" for value in grid.vds), "vsb": ",".join(f"{value:g}" for value in grid.vsb),
     }
@@ -266,14 +297,20 @@ class Job:
     device: Device
     length: float
     corner: Corner
+    width: float = WIDTH
 
     @property
     def label(self) -> str:
-        return f"{self.device.name} L={self.length:g} um {self.corner.name}"
+        if math.isclose(self.width, WIDTH):
+            return f"{self.device.name} L={self.length:g} um {self.corner.name}"
+        return f"{self.device.name} L={self.length:g} um W={self.width:g} um {self.corner.name}"
 
     @property
     def stem(self) -> str:
-        return table_name(self.device.name, self.length, self.corner.name).removesuffix(".csv.gz")
+        return table_name(self.device.name, self.length, self.corner.name, self.width).removesuffix(".csv.gz")
+
+    def meta(self, grid: Grid) -> dict[str, str]:
+        return table_meta(self.device, self.length, self.corner, grid, self.width)
 
 
 def run_job(job: Job, out: Path, library: Path, grid: Grid) -> float:
@@ -284,7 +321,7 @@ def run_job(job: Job, out: Path, library: Path, grid: Grid) -> float:
         old.unlink()
 
     section = library_section(library, job.corner.process)
-    (folder / "sweep.sp").write_text(sweep_deck(job.device, job.length, job.corner, section, grid))
+    (folder / "sweep.sp").write_text(sweep_deck(job.device, job.length, job.corner, section, grid, job.width))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
     try:
         done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
@@ -298,30 +335,45 @@ def run_job(job: Job, out: Path, library: Path, grid: Grid) -> float:
     if done.returncode != 0 or re.search(r"(?i)\berror\b", done.stdout + done.stderr):
         raise TableError(f"{folder}: ngspice reported an error (see ngspice.log)")
 
-    columns = collect(folder, job.corner, grid)
-    write_table(out / f"{job.stem}.csv.gz", table_meta(job.device, job.length, job.corner, grid), columns)
+    columns = collect(folder, job.corner, grid, job.width)
+    write_table(out / f"{job.stem}.csv.gz", job.meta(grid), columns)
     for sweep in folder.glob("sweep_*.txt"):
         sweep.unlink()
     return time.monotonic() - start
 
 
-def jobs_for(corners: list[Corner], devices=None, lengths=None, corner_names=None) -> list[Job]:
+def _inside(value: float, limits: tuple[float, float]) -> bool:
+    return limits[0] - 1e-9 <= value <= limits[1] + 1e-9
+
+
+def _lengths_of(device: Device, lengths) -> list[float]:
+    """The standard grid, or the given lengths that the device's models cover."""
+    if not lengths:
+        return list(device.lengths)
+    chosen = []
+    for length in lengths:
+        length = next((value for value in device.lengths if math.isclose(value, length)), length)
+        if _inside(length, device.length_range) and not any(math.isclose(length, value) for value in chosen):
+            chosen.append(length)
+    return chosen
+
+
+def jobs_for(corners: list[Corner], devices=None, lengths=None, corner_names=None, width: float = WIDTH) -> list[Job]:
     chosen = []
     for device in DEVICES.values():
         if devices and device.name not in devices:
             continue
-        for length in device.lengths:
-            if lengths and not any(math.isclose(length, value) for value in lengths):
-                continue
+        for length in _lengths_of(device, lengths):
             for corner in corners:
                 if corner_names and corner.name not in corner_names:
                     continue
-                chosen.append(Job(device, length, corner))
+                chosen.append(Job(device, length, corner, width))
     return chosen
 
 
 def build(out: Path = TABLES_DIR, corners_file: Path = CORNERS_FILE, jobs: int | None = None,
-          devices=None, lengths=None, corner_names=None, grid: Grid = Grid(), force: bool = False) -> int:
+          devices=None, lengths=None, corner_names=None, grid: Grid = Grid(), force: bool = False,
+          width: float = WIDTH) -> int:
     start = time.monotonic()
     library = kit_library()
     corners = load_corners(corners_file)
@@ -332,16 +384,26 @@ def build(out: Path = TABLES_DIR, corners_file: Path = CORNERS_FILE, jobs: int |
     for name in corner_names or ():
         if name not in {corner.name for corner in corners}:
             raise TableError(f"{name!r} is not a corner of {corners_file}")
-    todo = jobs_for(corners, devices, lengths, corner_names)
+
+    # the kit's models stop at their outermost bins, so check L and W before any run
+    chosen = [device for device in DEVICES.values() if not devices or device.name in devices]
+    for device in chosen:
+        if not _inside(width, device.width_range):
+            low, high = device.width_range
+            raise TableError(f"{device.name}: W={width:g} um is outside its models ({low:g} to {high:g} um)")
+    for length in lengths or ():
+        if not any(_inside(length, device.length_range) for device in chosen):
+            ranges = ", ".join(f"{device.name} {device.length_range[0]:g} to {device.length_range[1]:g} um"
+                               for device in chosen)
+            raise TableError(f"L={length:g} um is outside the models of the chosen devices ({ranges})")
+    todo = jobs_for(corners, devices, lengths, corner_names, width)
     if not todo:
         raise TableError("no table matches the chosen devices, lengths and corners")
 
     # a table is rebuilt when its generator, the corners or the kit's models are newer
     inputs = [Path(__file__), Path(corners_file), library, library.parent / "continuous" / "models_fet.spice"]
     newest = max(path.stat().st_mtime for path in inputs)
-    pending = [job for job in todo
-               if force or not up_to_date(out / f"{job.stem}.csv.gz",
-                                          table_meta(job.device, job.length, job.corner, grid), newest)]
+    pending = [job for job in todo if force or not up_to_date(out / f"{job.stem}.csv.gz", job.meta(grid), newest)]
     skipped = len(todo) - len(pending)
 
     workers = jobs or len(os.sched_getaffinity(0))

@@ -1,0 +1,665 @@
+"""Sizing of the op-amp's signal path from the device tables, at the worst case of each requirement."""
+
+import math
+import time
+from dataclasses import dataclass, replace
+
+from scipy.optimize import brentq
+
+from truscale import amplifier
+from truscale.amplifier import NATIVE, NFET, PFET, Design, DesignError, Model, Mos, Point
+from truscale.network import CONFIGURATIONS
+
+GENERATOR = "truscale size opamp (truscale/sizing.py)"
+
+
+@dataclass(frozen=True)
+class Requirements:
+    """Targets of the engine. Against the rows (10 ns, 60 deg, 60 dB, 2.0 mA) they leave room for
+    the errors that the engine's predictions showed against the hand-sized cell's extracted
+    benches at fs_hot (doc/engine.rst)."""
+
+    settling_ns: float = 9.5
+    phase_margin_deg: float = 64.0
+    loop_gain_db: float = 61.5
+    supply_ma: float = 2.0
+    headroom_v: float = 0.0
+    nulling_overdrive_v: float = 0.15
+    nulling_spread: float = 1.35
+
+
+# settling is held in the normal phi2 states; the update cycles have their own rows
+SETTLING = ("g1", "g2", "g4", "halve2", "halve4")
+
+# Lengths and the pfet sources' density, tried in this order: pair, pfet
+# cascode, the sources' L and the reference's fingers for its 10 uA.
+SECOND_L = 0.35
+LENGTH_ORDER = [
+    {"pair": pair, "pfet_cascode": cascode, "source": source, "reference": reference, "second": SECOND_L}
+    for pair in (0.75, 1.0) for cascode in (1.0, 1.5, 2.0) for source in (1.0, 1.5) for reference in (2, 4)
+]
+CASCODE_L = 0.5
+LOAD_L = 0.5
+SOURCE_L = 1.0
+REFERENCE = 2
+NULLING_L = 0.5
+
+# gm/ID where a class is not chosen by a requirement of its own (S/A)
+GM_ID_START = {"cascode": 14.0, "load": 10.0, "second": 12.0,
+               "second_cascode": 14.0, "pfet_cascode": 10.0}
+
+# scales tried upwards when one stage is solved for a requirement
+SOLVE_SCAN = tuple(0.3 * (4 / 0.3) ** (step / 14) for step in range(15))
+
+# second-stage currents tried, as factors of the present one
+SECOND_STAGE_SCAN = (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.5, 2.0, 2.6)
+
+# searched per design: the pair's gm/ID (S/A) and the Miller capacitor's side (um)
+GM_ID_PAIR = (8.0, 7.0, 9.0, 10.0)
+CC_SIDES = (11.0, 10.0, 12.0, 13.0)
+
+# The width that lifts each device's margin: the pair's drain margin rises
+# as o1 falls, so with a wider second stage, and the tail's as the pair's VSG
+# falls. A cascode's width trades its own margin against the device below it.
+KNOBS = {
+    "xpt": ("pair", 1.1), "xp1": ("second", 1.1),
+    "xnf1": ("cascode", 1.1), "xnc1": ("cascode", 1 / 1.1),
+    "xn2p": ("second_cascode", 1.1), "xnk2p": ("second_cascode", 1 / 1.1),
+    "xp2p": ("pfet_cascode", 1.1), "xpk2p": ("pfet_cascode", 1 / 1.1),
+}
+
+# the native device's share of the nulling resistance at the typical case
+NULLING_SHARE = 0.5
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass
+class Worst:
+    requirement: str
+    case: str
+    value: float
+    unit: str
+    limit: float
+    met: bool
+    about: str = ""
+
+
+@dataclass
+class Result:
+    design: Design
+    worst: list[Worst]
+    points: dict[str, Point]
+    loops: dict[str, dict[str, amplifier.Loop]]
+    seconds: float
+    evaluations: int
+
+
+def fingers(value: float) -> int:
+    return max(1, math.ceil(value - 1e-9))
+
+
+class Engine:
+    def __init__(self, model: Model, network: dict, requirements: Requirements = Requirements()):
+        self.model = model
+        self.network = network
+        self.requirements = requirements
+        self.cases = model.cases()
+        self.typical = model.case("tt_room")
+        self.evaluations = 0
+
+    # evaluation
+
+    def loops(self, point: Point, configurations=None) -> dict[str, amplifier.Loop]:
+        """Loops of the configurations, each distinct beta and load computed once."""
+        side = amplifier.network_for(self.network, point)
+        found, done = {}, {}
+        for name in configurations or CONFIGURATIONS:
+            key = (round(side.beta(name), 9), round(side.load(name), 6))
+            if key not in done:
+                done[key] = amplifier.loop(point, self.network, name)
+            found[name] = replace(done[key], configuration=name)
+        return found
+
+    def evaluate(self, design: Design, cases=None) -> dict[str, tuple[Point, dict]]:
+        self.evaluations += 1
+        found = {}
+        for case in cases or self.cases:
+            point = self.model.point(design, case)
+            found[case.name] = (point, self.loops(point))
+        return found
+
+    def settling(self, design: Design, case) -> float:
+        point = self.model.point(design, case)
+        return max(loop.settling for loop in self.loops(point, SETTLING).values())
+
+    def margin(self, design: Design, case) -> float:
+        point = self.model.point(design, case)
+        return min(loop.phase_margin for loop in self.loops(point).values())
+
+    @property
+    def fet_cases(self):
+        return [case for case in self.cases if case.passive == "nominal"]
+
+    # sizing steps
+
+    def width_for(self, mos: Mos, current: float, gm_id: float, vds: float, vsb: float) -> Mos:
+        table = self.model.tables.table(mos.kind, mos.l, self.typical.corner, width=mos.w)
+        density = table.at("id", vds=vds, vsb=vsb, gm_id=gm_id)
+        return replace(mos, nf=fingers(current / density))
+
+    def start(self, lengths: dict[str, float], gm_id_pair: float, cc_side: float,
+              branch: float = 120e-6, second: float = 400e-6) -> Design:
+        """A first design at the typical case from the starting gm/ID of each class."""
+        reference = lengths.get("reference", REFERENCE)
+        unit = 10e-6 / reference
+        pair = self.width_for(Mos(PFET, lengths["pair"], 1), branch, gm_id_pair, 0.4, 0.35)
+        cascode = self.width_for(Mos(NFET, CASCODE_L, 1), branch * 0.9, GM_ID_START["cascode"], 0.3, 0.2)
+        load = self.width_for(Mos(NFET, LOAD_L, 1), branch * 0.9, GM_ID_START["load"], 0.2, 0.0)
+        stage = self.width_for(Mos(NFET, lengths["second"], 1), second, GM_ID_START["second"], 0.2, 0.0)
+        stage_cascode = self.width_for(Mos(NFET, CASCODE_L, 1), second, GM_ID_START["second_cascode"], 0.5, 0.2)
+        pfet_cascode = self.width_for(Mos(PFET, lengths["pfet_cascode"], 1), second,
+                                      GM_ID_START["pfet_cascode"], 0.3, 0.3)
+        return Design(source_l=lengths.get("source", SOURCE_L), reference=reference,
+                      tail=2 * fingers(branch / unit), pair=pair, cascode=cascode, load=load, second=stage, second_cascode=stage_cascode,
+                      pfet_cascode=pfet_cascode, second_source=fingers(second / unit),
+                      nulling=Mos(NATIVE, NULLING_L, 2), rz_length=2.0, cc_side=cc_side)
+
+    def headroom_worst(self, design: Design) -> tuple[str, str, float]:
+        worst = None
+        for case in self.fet_cases:
+            point = self.model.point(design, case)
+            for device, margin in point.headroom().items():
+                if worst is None or margin < worst[2]:
+                    worst = (case.name, device, margin)
+        return worst
+
+    def fix_headroom(self, design: Design) -> Design:
+        """Step the width that moves the least margin, at its worst case, until every margin is met.
+        Each width trades the margins of two devices, so a width that must move both ways has none
+        that suits both, and the engine stops there."""
+        moves = []
+        for _ in range(80):
+            case, device, margin = self.headroom_worst(design)
+            if margin >= self.requirements.headroom_v:
+                return design
+            if device not in KNOBS:
+                raise SizingError(f"headroom: {device} has {margin * 1e3:.0f} mV over 2 ID/gm at {case}, "
+                                  f"and the engine does not size it")
+            field, step = KNOBS[device]
+            if (field, 1 / step) in moves[-6:]:
+                raise SizingError(f"headroom: {device} has {margin * 1e3:.0f} mV over 2 ID/gm at {case}, and "
+                                  f"the width of {field} that would help it takes the margin of another device")
+            moves.append((field, step))
+            mos = getattr(design, field)
+            count = max(1, round(mos.nf * step)) if step < 1 else fingers(mos.nf * step)
+            if count == mos.nf:
+                count = mos.nf + (1 if step > 1 else -1)
+            if count < 1:
+                raise SizingError(f"headroom: {device} has {margin * 1e3:.0f} mV over 2 ID/gm at {case} "
+                                  f"with one finger of {field}")
+            design = replace(design, **{field: replace(mos, nf=count)})
+        raise SizingError(f"headroom: {device} has {margin * 1e3:.0f} mV over 2 ID/gm at {case} after 80 steps")
+
+    def scale_first_stage(self, design: Design, factor: float) -> Design:
+        """Tail, pair, cascodes and loads scaled together, so that each keeps its current density."""
+        tail = 2 * fingers(design.tail * factor / 2)
+        ratio = tail / design.tail
+        scaled = lambda mos: replace(mos, nf=fingers(mos.nf * ratio))
+        return replace(design, tail=tail, pair=scaled(design.pair), cascode=scaled(design.cascode),
+                       load=scaled(design.load))
+
+    def scale_second_stage(self, design: Design, factor: float) -> Design:
+        source = fingers(design.second_source * factor)
+        ratio = source / design.second_source
+        scaled = lambda mos: replace(mos, nf=fingers(mos.nf * ratio))
+        return replace(design, second_source=source, second=scaled(design.second),
+                       second_cascode=scaled(design.second_cascode), pfet_cascode=scaled(design.pfet_cascode))
+
+    def set_nulling(self, design: Design) -> Design:
+        """Rz for a zero on the second pole at the typical case and the heaviest load, part of it native."""
+        point = self.model.point(design, self.typical)
+        side = amplifier.network_for(self.network, point)
+        c2 = point.c2_own + max(side.load(name) for name in CONFIGURATIONS) * 1e-15
+        target = (1 + c2 / point.cc) / point.gm2
+
+        native = replace(design.nulling, nf=1)
+        for _ in range(60):
+            share = 1 / self.model.point(replace(design, nulling=native), self.typical).devices["xrp"].gds
+            if share <= NULLING_SHARE * target:
+                break
+            native = replace(native, nf=native.nf + 1)
+        passives = self.model.passives
+        temp = self.typical.temp
+        per_um = passives.resistor(amplifier.POLY, 2.0, "nominal", temp) - passives.resistor(amplifier.POLY, 1.0, "nominal", temp)
+        fixed = passives.resistor(amplifier.POLY, 1.0, "nominal", temp) - per_um
+        length = max((target - share - fixed) / per_um, 1.0)
+        return replace(design, nulling=native, rz_length=round(length, 2))
+
+    def solve(self, scale, design: Design, figure, case, target: float, rising: bool) -> Design | None:
+        """The least scale from 0.3 to 4 whose figure meets the target at one case. The figure need
+        not be monotonic (settling gets worse again once the margin falls), so the range is scanned
+        upwards and the first crossing refined, then stepped past the rounding of the fingers."""
+        meets = lambda factor: (figure(scale(design, factor), case) - target) * (1 if rising else -1)
+        previous = None
+        for factor in SOLVE_SCAN:
+            value = meets(factor)
+            if value >= 0:
+                break
+            previous = factor
+        else:
+            return None
+        if previous is not None:
+            factor = brentq(meets, previous, factor, xtol=0.005)
+        for _ in range(40):
+            if meets(factor) >= 0:
+                return scale(design, factor)
+            factor *= 1.02
+        return None
+
+    def size_for(self, lengths: dict[str, float], gm_id_pair: float, cc_side: float) -> Design:
+        """For each second-stage current on a scan, the least first stage that settles at the slowest
+        case; of those whose phase margin holds at the case of least margin, the one of least current."""
+        requirements = self.requirements
+        design = drawn(self.set_nulling(self.fix_headroom(self.start(lengths, gm_id_pair, cc_side))))
+        settled = None
+        for _ in range(4):
+            evaluation = self.evaluate(design)
+            slow = max(self.cases, key=lambda case: max(evaluation[case.name][1][name].settling for name in SETTLING))
+            weak = min(self.cases, key=lambda case: min(loop.phase_margin for loop in evaluation[case.name][1].values()))
+
+            best, reasons = None, []
+            for factor in SECOND_STAGE_SCAN:
+                trial = self.set_nulling(self.scale_second_stage(design, factor))
+                trial = self.solve(self.scale_first_stage, trial, self.settling, slow,
+                                   requirements.settling_ns * 1e-9, rising=False)
+                if trial is None:
+                    reasons.append(f"settling: {requirements.settling_ns:g} ns is not reached at {slow.name}")
+                    continue
+                trial = self.set_nulling(trial)
+                margin = self.margin(trial, weak)
+                if margin < requirements.phase_margin_deg:
+                    reasons.append(f"phase margin: {margin:.1f} deg at {weak.name}, "
+                                   f"short of {requirements.phase_margin_deg:g} deg")
+                    continue
+                supply = self.model.point(trial, self.typical).supply
+                if best is None or supply < best[0]:
+                    best = (supply, trial)
+            if best is None:
+                raise SizingError(f"no second-stage current from {SECOND_STAGE_SCAN[0]:g} to "
+                                  f"{SECOND_STAGE_SCAN[-1]:g} times the first guess works; {reasons[-1]}")
+            design = drawn(self.set_nulling(self.fix_headroom(best[1])))
+            if design == settled:
+                break
+            settled = design
+        return design
+
+    # verification over every case
+
+    def check(self, design: Design) -> list[Worst]:
+        """The worst case of every requirement over every case and configuration."""
+        requirements = self.requirements
+        found: dict[str, list[Worst]] = {}
+
+        def add(name, case, value, unit, limit, about=""):
+            least = name not in MAXIMA
+            met = value >= limit if least else value <= limit
+            found.setdefault(name, []).append(Worst(name, case, value, unit, limit, met, about))
+
+        resistances = []
+        for name, (point, loops) in self.evaluate(design).items():
+            for loop in loops.values():
+                add("phase margin", name, loop.phase_margin, "deg", requirements.phase_margin_deg, loop.configuration)
+                add("loop gain", name, loop.loop_gain_db, "dB", requirements.loop_gain_db, loop.configuration)
+            for configuration in SETTLING:
+                add("settling", name, loops[configuration].settling * 1e9, "ns", requirements.settling_ns,
+                    configuration)
+            add("supply current", name, point.supply * 1e3, "mA", requirements.supply_ma)
+            margins = point.headroom()
+            device = min(margins, key=margins.get)
+            add("headroom", name, margins[device], "V", requirements.headroom_v, device)
+            add("nulling overdrive", name, point.nulling_overdrive, "V", requirements.nulling_overdrive_v)
+            if point.case.passive == "nominal":
+                resistances.append(Worst("nulling resistance", name, point.rz, "ohm", 0.0, True))
+
+        worst = [worst_of(entries, entries[0].requirement not in MAXIMA) for entries in found.values()]
+        worst.append(spread(resistances, requirements.nulling_spread))
+        return worst
+
+    def attempt(self, lengths: dict, gm_id_pair: float, cc_side: float, log: list) -> tuple | None:
+        """One sizing and its check over every case: (supply at the worst case, design, checks) when
+        every requirement is met."""
+        try:
+            design = self.size_for(lengths, gm_id_pair, cc_side)
+        except (SizingError, DesignError) as error:
+            log.append((lengths, gm_id_pair, cc_side, str(error)))
+            return None
+        checks = self.check(design)
+        failed = [item for item in checks if not item.met]
+        log.append((lengths, gm_id_pair, cc_side, "; ".join(describe(item) for item in failed) or "met"))
+        if failed:
+            return None
+        supply = next(item.value for item in checks if item.requirement == "supply current")
+        return supply, design, checks
+
+    def run(self, lengths: dict | None = None) -> Result:
+        """Lengths first, shortest first, until every requirement holds at its worst case; then the
+        Miller capacitor and the pair's gm/ID, one at a time, for the least supply current."""
+        start = time.monotonic()
+        self.log = []
+        chosen = None
+        for lengths in [lengths] if lengths else LENGTH_ORDER:
+            chosen = self.attempt(lengths, GM_ID_PAIR[0], CC_SIDES[0], self.log)
+            if chosen is not None:
+                break
+        if chosen is None:
+            raise SizingError(f"no lengths meet every requirement; the last tried gave: {self.log[-1][3]}")
+        lengths = self.log[-1][0]
+        best = (chosen, GM_ID_PAIR[0], CC_SIDES[0])
+
+        for side in CC_SIDES[1:]:
+            found = self.attempt(lengths, best[1], side, self.log)
+            if found is not None and found[0] < best[0][0]:
+                best = (found, best[1], side)
+        for gm_id in GM_ID_PAIR[1:]:
+            found = self.attempt(lengths, gm_id, best[2], self.log)
+            if found is not None and found[0] < best[0][0]:
+                best = (found, gm_id, best[2])
+        return self.result(best[0][1], best[0][2], start)
+
+    def result(self, design: Design, checks: list[Worst], start: float) -> Result:
+        evaluation = self.evaluate(design)
+        points = {name: point for name, (point, _) in evaluation.items()}
+        loops = {name: loops for name, (_, loops) in evaluation.items()}
+        return Result(design, checks, points, loops, time.monotonic() - start, self.evaluations)
+
+
+# requirements whose worst case is the greatest value
+MAXIMA = ("settling", "supply current", "nulling spread")
+
+
+def worst_of(entries: list[Worst], least: bool) -> Worst:
+    """The entry of least value, or of greatest; the first of equal values. A value that is not a
+    number is the worst of all."""
+    if not entries:
+        raise SizingError("no cases to choose a worst from")
+    chosen = entries[0]
+    for entry in entries[1:]:
+        if not math.isfinite(chosen.value):
+            break
+        if not math.isfinite(entry.value) or (entry.value < chosen.value if least else entry.value > chosen.value):
+            chosen = entry
+    if not math.isfinite(chosen.value):
+        return replace(chosen, met=False)
+    return chosen
+
+
+def spread(resistances: list[Worst], limit: float) -> Worst:
+    """Greatest over least nulling resistance, over the device corners."""
+    high, low = worst_of(resistances, least=False), worst_of(resistances, least=True)
+    if not (low.value > 0 and math.isfinite(high.value)):
+        return Worst("nulling spread", f"{high.case} over {low.case}", math.nan, "", limit, False)
+    ratio = high.value / low.value
+    return Worst("nulling spread", f"{high.case} over {low.case}", ratio, "", limit, ratio <= limit)
+
+
+def worst_supply(worst: list[Worst]) -> float:
+    return next(item.value for item in worst if item.requirement == "supply current")
+
+
+def describe(item: Worst) -> str:
+    sense = "at least" if item.requirement not in MAXIMA else "at most"
+    return f"{item.requirement} {item.value:.4g} {item.unit} at {item.case} ({sense} {item.limit:g})".replace("  ", " ")
+
+
+# sizes file
+
+# Devices outside the signal path keep the signed-off cell's geometry, except
+# the ibias-gated sources and the copies of the loads and the half circuit,
+# which follow in fingers of the tables' width so that they keep its current
+# density.
+KEPT = {
+    "xnbc": ("nfet_01v8_lvt", 0.6, 2.0, 1), "xpbk": ("pfet_01v8_lvt", 0.5, 0.5, 4),
+    "xnbk": ("nfet_01v8_lvt", 0.6, 2.0, 4),
+    "xe1p": ("nfet_01v8_lvt", 8.0, 1.0, 2), "xe1n": ("nfet_01v8_lvt", 8.0, 1.0, 2),
+    "xe2": ("nfet_01v8_lvt", 8.0, 1.0, 4), "xpd": ("pfet_01v8_lvt", 2.0, 0.5, 1),
+    "xnbt": ("nfet_01v8_lvt", 2.0, 0.5, 4), "xso": ("pfet_01v8_lvt", 2.0, 0.5, 1),
+    "xpto": ("pfet_01v8_lvt", 2.0, 1.0, 1), "xnbo": ("nfet_01v8_lvt", 2.0, 0.5, 1),
+    "xit": ("nfet_01v8_lvt", 0.42, 1.0, 1), "xi1": ("nfet_01v8_lvt", 2.0, 4.0, 1),
+    "xi2": ("nfet_01v8_lvt", 2.0, 4.0, 1), "xil1": ("pfet_01v8_lvt", 0.6, 4.0, 1),
+    "xil2": ("pfet_01v8_lvt", 0.6, 4.0, 1), "xs1": ("nfet_01v8_lvt", 4.0, 0.5, 2),
+    "xs2": ("nfet_01v8_lvt", 4.0, 0.5, 2), "xts1": ("nfet_01v8_lvt", 2.0, 0.5, 2),
+    "xts2": ("nfet_01v8_lvt", 2.0, 0.5, 2), "xpm1": ("pfet_01v8_lvt", 5.0, 1.0, 4),
+    "xpm2": ("pfet_01v8_lvt", 5.0, 1.0, 4), "xpm3": ("pfet_01v8_lvt", 5.0, 1.0, 4),
+    "xpm4": ("pfet_01v8_lvt", 5.0, 1.0, 4), "xnm1": ("nfet_01v8_lvt", 2.0, 0.5, 2),
+    "xnm2": ("nfet_01v8_lvt", 2.0, 0.5, 2),
+}
+KEPT_PASSIVES = {
+    "xrsp": ("res_xhigh_po_0p35", 70.0), "xrsn": ("res_xhigh_po_0p35", 70.0), "xrs": ("res_high_po_0p35", 30.0),
+    "xcsp": ("cap_mim_m3_1", 8.5, 8.5), "xcsn": ("cap_mim_m3_1", 8.5, 8.5),
+    "xcfp": ("cap_mim_m3_1", 4.3, 4.3), "xcfn": ("cap_mim_m3_1", 4.3, 4.3), "xct": ("cap_mim_m3_1", 22.0, 22.0),
+}
+
+
+# the copies' intended ratios, as in the signed-off cell: the replica is a seventh
+# of one half, and the error pair sinks a tenth of each branch
+REPLICA_RATIO = 1 / 7
+ERROR_SHARE = 0.1
+
+
+def ratio_fingers(fingers_of: int, ratio: float) -> int:
+    return max(1, round(fingers_of * ratio))
+
+
+def devices(design: Design) -> dict[str, tuple]:
+    """Every instance of the cell as (kind, w, l, nf) or a passive's (kind, l) and (kind, w, l)."""
+    unit = lambda count: (PFET, design.source_w, design.source_l, count)
+    mos = lambda item: (item.kind, item.w, item.l, item.nf)
+    replica = REPLICA_RATIO
+    share = ERROR_SHARE
+    found = {
+        "xpb": unit(design.reference), "xpbc": unit(design.reference), "xptb": unit(design.reference),
+        "xptr": unit(ratio_fingers(design.tail // 2, replica)),
+        "xp1r": mos(replace(design.pair, nf=ratio_fingers(design.pair.nf, replica / 2))),
+        "xp2r": mos(replace(design.pair, nf=ratio_fingers(design.pair.nf, replica / 2))),
+        "xncr": mos(replace(design.cascode, nf=ratio_fingers(design.cascode.nf, replica))),
+        "xnlr": mos(replace(design.load, nf=ratio_fingers(design.load.nf, replica))),
+        "xpt": unit(design.tail),
+        "xp1": mos(design.pair), "xp2": mos(design.pair),
+        "xnc1": mos(design.cascode), "xnc2": mos(design.cascode),
+        "xnf1": mos(design.load), "xnf2": mos(design.load),
+        "xet": mos(replace(design.load, nf=ratio_fingers(design.load.nf, 2 * share / (1 - share)))),
+        "xn2p": mos(design.second), "xn2n": mos(design.second),
+        "xnk2p": mos(design.second_cascode), "xnk2n": mos(design.second_cascode),
+        "xpk2p": mos(design.pfet_cascode), "xpk2n": mos(design.pfet_cascode),
+        "xp2p": unit(design.second_source), "xp2n": unit(design.second_source),
+        "xrp": mos(design.nulling), "xrn": mos(design.nulling),
+        "xrzp": (amplifier.POLY, design.rz_length), "xrzn": (amplifier.POLY, design.rz_length),
+        "xccp": (amplifier.MIM, design.cc_side, design.cc_side), "xccn": (amplifier.MIM, design.cc_side, design.cc_side),
+    }
+    found |= KEPT | KEPT_PASSIVES
+    return found
+
+
+def drawn(design: Design) -> Design:
+    """The design with the error pair's share and the replica's current that its whole fingers give.
+    The error-pair tail copies the loads, so it sinks nf_et / nf_load of a load's current, half
+    from each side."""
+    entries = devices(design)
+    copy = entries["xet"][3] / design.load.nf / 2
+    return replace(design, error_share=copy / (1 + copy),
+                   replica_ratio=entries["xptr"][3] / (design.tail // 2))
+
+
+def drawn_ratios(design: Design) -> dict[str, float]:
+    """The copies' fingers over those of the devices they copy, as drawn after rounding."""
+    entries = devices(design)
+    return {
+        "replica_pair_to_pair": 2 * entries["xp1r"][3] / design.pair.nf,
+        "replica_load_to_load": entries["xnlr"][3] / design.load.nf,
+        "replica_tail_to_tail": entries["xptr"][3] / design.tail,
+        "error_tail_to_load": entries["xet"][3] / design.load.nf,
+    }
+
+
+def sizes_text(design: Design, network: dict, source: str) -> str:
+    from truscale.opamp import TOPOLOGY
+    lines = [f"# generated by {GENERATOR} from the [network] of {source}; do not edit",
+             'kit = "sky130"', "",
+             "# Units: um for w and l, fF for capacitors. nf is the number of parallel fingers, each w wide.", "",
+             "[supply]", f"vdd = {design.vdd!r}", f"vcm = {design.vcm!r}", f"vcmi = {design.vcmi!r}",
+             f"ibias_ua = {design.ibias * 1e6:.6g}", "", "[network]"]
+    lines += [f"{key} = {value!r}" for key, value in network.items()]
+    lines += ["", "# Currents that the auxiliary circuits copy or correct, as their whole fingers give",
+              "# them (intended a seventh of one half and a tenth of each branch), and the",
+              "# copies' fingers over those of the devices they copy",
+              "[ratios]", f"replica_to_half = {design.replica_ratio:.6g}",
+              f"error_pair_to_branch = {design.error_share:.6g}"]
+    lines += [f"{key} = {value:.6g}" for key, value in drawn_ratios(design).items()]
+    lines.append("")
+    entries = devices(design)
+    for name in TOPOLOGY:
+        entry = entries[name]
+        lines.append(f"[device.{name}]")
+        lines.append(f'kind = "{entry[0]}"')
+        if len(entry) == 4:
+            lines += [f"w = {float(entry[1])!r}", f"l = {float(entry[2])!r}", f"nf = {entry[3]}"]
+        elif len(entry) == 3:
+            lines += [f"w = {float(entry[1])!r}", f"l = {float(entry[2])!r}"]
+        else:
+            lines.append(f"l = {float(entry[1])!r}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+# report
+
+def table(rows: list[tuple]) -> str:
+    widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
+    return "\n".join("  ".join(str(cell).ljust(width) if column == 0 else str(cell).rjust(width)
+                               for column, (cell, width) in enumerate(zip(row, widths))).rstrip()
+                     for row in rows)
+
+
+def worst_table(worst: list[Worst]) -> str:
+    rows = [("requirement", "worst case", "value", "limit", "where")]
+    for item in worst:
+        sense = "min" if item.requirement not in MAXIMA else "max"
+        rows.append((item.requirement, item.case, f"{item.value:.4g} {item.unit}".strip(),
+                     f"{sense} {item.limit:g}", item.about + ("" if item.met else "  MISSED")))
+    return table(rows)
+
+
+def device_table(design: Design, hand=None) -> str:
+    rows = [("device", "kind", "W x fingers", "L (um)") + (("hand W x fingers", "hand L") if hand else ())]
+    entries = devices(design)
+    for name in ("xpb", "xpt", "xp1", "xnc1", "xnf1", "xn2p", "xnk2p", "xpk2p", "xp2p", "xrp", "xrzp", "xccp"):
+        entry = entries[name]
+        if len(entry) == 4:
+            size, length = f"{entry[1]:g} x {entry[3]}", f"{entry[2]:g}"
+        elif len(entry) == 3:
+            size, length = f"{entry[1]:g} (MIM)", f"{entry[2]:g}"
+        else:
+            size, length = "-", f"{entry[1]:g}"
+        row = (name, entry[0], size, length)
+        if hand:
+            device = hand.devices[name]
+            if device.nf is not None:
+                row += (f"{device.w:g} x {device.nf}", f"{device.l:g}")
+            elif device.w is not None:
+                row += (f"{device.w:g} (MIM)", f"{device.l:g}")
+            else:
+                row += ("-", f"{device.l:g}")
+        rows.append(row)
+    return table(rows)
+
+
+def prediction_table(points: dict, loops: dict, cases: list[str], configuration: str = "g4") -> str:
+    rows = [("case", "gm1 (mS)", "gm2 (mS)", "Cc (fF)", "Rz (ohm)", "GBW (MHz)", "p2 (MHz)", "zero (MHz)",
+             "fc (MHz)", "PM (deg)", "settling (ns)", "loop gain (dB)", "supply (mA)")]
+    for name in cases:
+        point, loop = points[name], loops[name][configuration]
+        rows.append((name, f"{point.gm1 * 1e3:.3f}", f"{point.gm2 * 1e3:.3f}", f"{point.cc * 1e15:.0f}",
+                     f"{point.rz:.0f}", f"{loop.gbw / 1e6:.0f}", f"{loop.p2 / 1e6:.0f}", f"{loop.zero / 1e6:.0f}",
+                     f"{loop.crossover / 1e6:.0f}", f"{loop.phase_margin:.1f}", f"{loop.settling * 1e9:.2f}",
+                     f"{loop.loop_gain_db:.1f}", f"{point.supply * 1e3:.3f}"))
+    return table(rows)
+
+
+def gm_table(point: Point) -> str:
+    rows = [("device", "ID (uA)", "gm (mS)", "gm/ID (S/A)", "VDS (V)", "VDS - 2 ID/gm (V)")]
+    for name, device in point.devices.items():
+        if device.current > 0:
+            rows.append((name, f"{device.current * 1e6:.1f}", f"{device.gm * 1e3:.3f}", f"{device.gm_id:.1f}",
+                         f"{device.vds:.3f}", f"{device.margin:.3f}"))
+    return table(rows)
+
+
+# plain grid search, for the benchmark
+
+GRID_BRANCH = tuple(value * 1e-6 for value in range(60, 201, 20))
+GRID_SECOND = tuple(value * 1e-6 for value in range(200, 701, 50))
+
+
+@dataclass
+class GridResult:
+    design: Design | None
+    supply: float | None
+    points: int
+    passed: int
+    seconds: float
+
+
+def meets_everything(engine: Engine, design: Design) -> float | None:
+    """The worst supply current when every requirement holds at every case, in the cases' own
+    order and stopping at the first miss; None otherwise."""
+    requirements = engine.requirements
+    worst = 0.0
+    resistances = []
+    for case in engine.cases:
+        point = engine.model.point(design, case)
+        if min(point.headroom().values()) < requirements.headroom_v:
+            return None
+        if point.nulling_overdrive < requirements.nulling_overdrive_v:
+            return None
+        if point.supply * 1e3 > requirements.supply_ma:
+            return None
+        loops = engine.loops(point)
+        if any(loops[name].settling * 1e9 > requirements.settling_ns for name in SETTLING):
+            return None
+        if any(loop.phase_margin < requirements.phase_margin_deg or loop.loop_gain_db < requirements.loop_gain_db
+               for loop in loops.values()):
+            return None
+        if case.passive == "nominal":
+            resistances.append(point.rz)
+        worst = max(worst, point.supply)
+    if max(resistances) / min(resistances) > requirements.nulling_spread:
+        return None
+    return worst
+
+
+def grid_search(engine: Engine) -> GridResult:
+    """Every length set, pair gm/ID, Miller capacitor and pair of stage currents on a fixed grid,
+    each point checked in full, keeping the least supply current."""
+    start = time.monotonic()
+    best, count, passed = None, 0, 0
+    for lengths in LENGTH_ORDER:
+        for gm_id in GM_ID_PAIR:
+            for side in CC_SIDES:
+                for branch in GRID_BRANCH:
+                    for second in GRID_SECOND:
+                        count += 1
+                        try:
+                            design = engine.set_nulling(engine.start(lengths, gm_id, side, branch, second))
+                            supply = meets_everything(engine, design)
+                        except (SizingError, DesignError):
+                            continue
+                        if supply is None:
+                            continue
+                        passed += 1
+                        if best is None or supply < best[0]:
+                            best = (supply, design)
+    return GridResult(best[1] if best else None, best[0] if best else None, count, passed,
+                      time.monotonic() - start)
