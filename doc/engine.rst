@@ -5,8 +5,8 @@ The engine carries the companding integrator's feedback factor and loads in two
 forms. The paper's form follows section III of "Syllabic companding
 switched-capacitor baseband filter for WLAN 802.11a/g" and serves the proof of
 its power figures. The block form describes our own network, switch by switch,
-and is what the op-amp and the network will be sized against. Both work per
-side in fF (``truscale/equations.py`` and ``truscale/network.py``).
+and is what the op-amp is sized against (below) and the network will be. Both
+work per side in fF (``truscale/equations.py`` and ``truscale/network.py``).
 
 Paper form
 ----------
@@ -31,8 +31,9 @@ Block form
 the halving dummy (h1 = h2 = Cs), CIa, CIb, the damping halves (Cd/2 each), Cos
 and the next stage's array ``cnext``. The op-amp's input capacitance ``cin`` and
 the parasitics at x, at the op-amp input and at the output (``cpx``, ``cpa``,
-``cpo``) are inputs too. ``cin`` will come from the device tables once the
-op-amp is sized by the engine.
+``cpo``) are inputs too. When the engine sizes the op-amp, ``cin`` is the input
+pair's cgg from the device tables at each corner and ``cpa`` a 10 fF wiring
+estimate.
 
 Each configuration lists the capacitors between the output and x, the charged
 and dummy capacitors on x, and what else hangs on the output.
@@ -157,6 +158,324 @@ rounds y to 2.5 before it computes the overheads, so its savings are 16/2.7 and
 16/3.7. Our unrounded savings therefore come out about 2 % higher. In fractions
 the figures are x^2 = 121/81, y = 27/11 and overheads of 146/55 and 201/55.
 
+Op-amp sizing
+-------------
+
+``truscale size opamp`` sizes the op-amp's signal path from the device tables and
+writes a complete sizes file to ``build/engine/opamp.toml``. The cell is still
+drawn from the hand sizes in ``sizes/opamp.toml``, so the engine's file sits beside
+them until the cell is rebuilt from it. The network is the one of the hand sizes
+file (Cs = 350 fF, CI = 2.5 Cs, Cd = Cs, Cos = 600 fF, next stage 2 Cs), and the
+engine takes beta and the load of every configuration of the block form at every
+corner, with Cin the pair's cgg at that corner.
+
+The model
+~~~~~~~~~
+
+The engine works on one side of the differential half circuit
+(``truscale/amplifier.py``). Every signal-path device is drawn in fingers of the
+tables' width, 5 um, because the kit's models are binned in W. At tt, 27 C,
+VGS = 0.7 V and VDS = 0.6 V, ID/W of nfet_01v8_lvt at L = 0.15 um is 9.39, 14.8
+and 16.9 uA/um at W = 1, 5 and 8 um, so a 5 um table scaled to another finger
+width would be off by up to 37 %. The two bias diodes that set the cascode gates
+keep the signed-off cell's geometry (vbnc from a 0.6 um by 2 um nfet at 10 uA, vbpk
+from four 0.5 um by 0.5 um pfets at 40 uA), and ``make tables`` sweeps those two
+widths at every corner as well. ``tests/test_amplifier.py`` runs the vbnc diode in
+ngspice at the engine's VGS and gets its 10 uA within 3 %, and ``doc/tables.rst``
+gives the same check for an 8 um and a 1 um finger.
+
+At each of the 15 corners the engine solves the operating point from the tables
+at an input common mode of 0.45 V and the output at ``vcm``. The pfet sources copy
+the reference diode's VSG, and their current follows their own VDS, which is how
+the tail loses current at the cold corners. The tail and the pair are solved
+together, the second stage from the output down and up, and the cascode sources
+from the bias diodes. The loads carry the branch less the error pair's share.
+Resistors and MIM capacitors come from ``build/tables/passives.csv``, one ngspice
+run for each of the kit's passive corners (low, nominal and high) at -20, 27 and
+85 C. A case is a corner with its passives at one of those, 45 in all, and the
+passive corners follow the specification's pairing (resistors and capacitors both
+low or both high).
+
+The node capacitances come from the tables too. The gate capacitances include the
+overlaps, the junctions are the ``cdb`` and ``csb`` columns of a 5 um strip
+(drains on every other contact, nf/2 + 1 strips), and the pair's transcapacitance
+is the ``cdg`` column. Wiring is an estimate: 20 fF on o1, 20 fF on the output,
+5 fF on the node between the nulling resistor and Cc, and 10 fF at the op-amp
+input. Each output also carries the sense network, about 150 fF and one sense
+resistor to ``cmo``, which is an AC ground for differential signals.
+
+The small-signal model has four nodes per side: o1, the node between the nulling
+branch and Cc, the output, and the second stage's cascode source. The nulling
+branch is the native device's triode resistance (1/gds at VDS = 25 mV, its gate at
+``vdd`` and its source at o1) plus the poly resistor. From this the engine
+predicts:
+
+=================== ===========================================================
+figure              how
+=================== ===========================================================
+gm of each device   the tables at the device's operating point
+GBW                 gm1 / (2π Cc)
+second pole         gm2 Cc / (2π (C1 C2 + Cc (C1 + C2)))
+nulling zero        1 / (2π Cc (1/gm2 - Rz)), negative in the left half plane
+phase margin        the open loop beta A(jω) of the four-node model
+settling            the closed loop's step response to 0.1 %, plus the time
+                    lost to slewing where the linear response would need more
+                    than one branch current into Cc or more than the
+                    second-stage current into the output
+loop gain           beta gm1 R1 gm2 R2, with cascode resistances from the tables
+=================== ===========================================================
+
+Against the test amplifier below (the engine's design at tt_room, commit
+eff6d51) the model's open loop has 2.2 degrees less phase lag than ngspice at
+100 MHz and 4.1 degrees less at 200 MHz, with the magnitude within 3 %. In a trial
+run before the transcapacitance and the cascode node were in the model, the
+difference on an earlier design was 18 degrees at 200 MHz.
+
+Sizing
+~~~~~~
+
+The targets are the rows less the errors that the engine's predictions showed
+against the hand-sized cell's extracted benches (below):
+
+=================== ========= ======== ===========================================
+requirement         row       target   sized by
+=================== ========= ======== ===========================================
+settling            10 ns     9.5 ns   first-stage current at the slowest case
+phase margin        60 deg    64 deg   second-stage current at the case of least
+                                       margin, with Rz following gm2
+loop gain           60 dB     61.5 dB  the lengths, at the case of least gain
+supply current      2.0 mA    2.0 mA   the least of all designs that meet the rest
+headroom            none      0 V      VDS at least 2 ID/gm for every device, at
+                                       every corner
+nulling overdrive   none      0.15 V   the native device at every corner
+nulling spread      none      1.35     greatest over least branch resistance over
+                                       the corners, passives nominal
+=================== ========= ======== ===========================================
+
+The procedure (``truscale/sizing.py``) is:
+
+1. A first design at tt_room from a starting gm/ID for each class: cascodes 14,
+   loads 10, second stage 12 and pfet cascode 10, with the pair's gm/ID and Cc
+   given.
+2. The headroom at its worst corner. The device with the least margin moves the
+   width that lifts it: the tail's margin rises as the pair widens, the pair's
+   drain margin as the second stage widens (o1 falls), and each cascode's width
+   trades its own margin against the device below it. A width that would have to
+   move both ways stops the engine with the device and the corner.
+3. Rz at the typical case: (1 + C2/Cc)/gm2 for the heaviest load of any
+   configuration, half of it native (whole fingers) and the rest poly.
+4. The case that settles slowest and the case of least phase margin, found by
+   evaluating every case. For each second-stage current on a scan from 0.4 to 2.6
+   times the present one, the least first stage that settles within the target at
+   the slowest case. Settling is not monotonic in the first-stage current (the
+   margin falls as the crossover rises), so the scale is scanned upwards and the
+   first crossing refined. Of the designs whose margin holds at the weak case, the
+   one of least supply current is kept. Steps 2 to 4 repeat until the design no
+   longer changes.
+5. The check over all 45 cases and every configuration of the block form (hold,
+   g1, g2, g4, both halvings and the four update cycles). The settling target is
+   held in the normal phi2 states, because the doubling cycles have rows of their
+   own.
+
+The lengths come first: pair L 0.75 or 1 um, pfet cascode 1, 1.5 or 2 um, pfet
+sources 1 or 1.5 um with 2 or 4 reference fingers for the 10 uA, shortest first,
+each sized at a pair gm/ID of 8 and Cc of 11 um until every requirement holds.
+With those lengths the engine then tries Cc of 10, 12 and 13 um and a pair gm/ID
+of 7, 9 and 10, one at a time, and keeps the design of least supply current. Any
+requirement that no design meets stops the command with the requirement and the
+case, and nothing is written. For example ``truscale size opamp --lengths
+0.75,1,1.5,4 --settling-ns 2`` stops with ``settling: 2 ns is not reached at
+fs_hot_rhi_chi``.
+
+The run at commit eff6d51 took 32.9 s on one core. Three length sets fell short
+of loop gain at fs_hot_rlo_clo (60.3 to 61.4 dB), one of them also of the nulling
+spread (1.40), before the fourth met every requirement. The worst cases were:
+
+=================== ================== ========== ======== ===========================
+requirement         worst case         figure     target   where
+=================== ================== ========== ======== ===========================
+phase margin        sf_hot_rlo_clo     64.6 deg   64       g1 (every phi2 state alike)
+loop gain           fs_hot_rlo_clo     61.61 dB   61.5     second doubling
+settling            fs_hot_rhi_chi     9.37 ns    9.5      g1
+supply current      fs_hot             1.425 mA   2.0
+headroom            sf_cold            29 mV      0        the tail
+nulling overdrive   fs_cold            0.80 V     0.15
+nulling spread      ss_hot / ff_cold   1.328      1.35
+=================== ================== ========== ======== ===========================
+
+These are the corners that the plan expects: the margin is least with both
+passives low, settling slowest at fs, 85 C with both high, and the loop gain
+least where both stages lose gain, hot. The tail's headroom is least at sf_cold,
+where the hand-sized cell's tail has only 41 mV over its saturation voltage. The
+engine found them by evaluating every case, not by name.
+
+The engine's sizes beside the hand sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=========== ============ ========= =========== ======== ===========================================
+device      engine       engine L  hand        hand L   why they differ
+            W x fingers  (um)      W x fingers (um)
+=========== ============ ========= =========== ======== ===========================================
+xpb         5 x 4        1.5       10 x 1      1        the engine halves the sources' current
+                                                        density and lengthens them for the tail's
+                                                        headroom and the second stage's gain
+xpt         5 x 60       1.5       10 x 28     1        145 uA against 264 uA: a smaller pair
+                                                        keeps Cin, and so beta, up
+xp1         5 x 14       0.75      8 x 12      0.7      gm/ID 10.5 at tt_room against 10.1; L on
+                                                        the tables' grid
+xnc1        5 x 4        0.5       6 x 3       0.5      less branch current
+xnf1        5 x 2        0.5       4.16 x 6    0.5      less branch current
+xn2p        5 x 17       0.35      8 x 12      0.35     569 uA against 428 uA: the second pole
+                                                        carries the margin that the smaller Cc
+                                                        needs
+xnk2p       5 x 30       0.5       8 x 12      0.5      follows the second-stage current
+xpk2p       5 x 147      1         12 x 56     1        follows the second-stage current
+xp2p        5 x 240      1.5       10 x 46     1        as xpb
+xrp         5 x 1        0.5       4 x 2       0.5      one finger is the least native share
+xrzp        L 5.07       -         L 2.1       -        Rz of 1196 ohm at tt_room against 678 ohm,
+                                                        for the smaller Cc
+xccp        11 x 11      -         14.5 x 14.5 -        249 fF against 429 fF
+=========== ============ ========= =========== ======== ===========================================
+
+The engine trades first-stage current for second-stage current: 1.425 mA at its
+worst case against a prediction of 1.284 mA for the hand cell (1.324 mA in the
+hand cell's extracted sign-off), because it holds the phase margin and the loop
+gain at all 45 cases with 4 degrees and 1.5 dB of room for the prediction
+errors. The currents above are both the engine's figures at tt_room.
+
+The auxiliary circuits keep the signed-off cell's ratios: a replica of a seventh
+of one half and an error pair that sinks a tenth of each branch. In whole fingers
+of this design the replica's load and the error pair's tail come to one finger
+each, half of a load of two fingers, so the error pair sinks a fifth of the branch
+and the replica is not an even copy. The sizes file records both the intended and
+the drawn ratios, and the engine's model uses the drawn share. The bias branches,
+the sense and feedforward capacitors and the trim keep their hand sizes.
+
+Predictions
+~~~~~~~~~~~
+
+In the g4 network, from the run at commit eff6d51:
+
+=============== ====== ====== ===== ====== ====== ====== ====== ====== ====== ======== ======
+case            gm1    gm2    Cc    Rz     GBW    p2     zero   fc     PM     settling supply
+                (mS)   (mS)   (fF)  (ohm)  (MHz)  (MHz)  (MHz)  (MHz)  (deg)  (ns)     (mA)
+=============== ====== ====== ===== ====== ====== ====== ====== ====== ====== ======== ======
+tt_room         0.759  7.532  249   1196   486    326    -602   153    71.9   4.92     1.375
+fs_hot          0.631  6.953  249   1393   404    301    -512   118    75.3   7.27     1.425
+fs_hot_rhi_chi  0.631  6.953  282   1494   356    317    -418   107    80.1   9.37     1.425
+fs_hot_rlo_clo  0.631  6.953  218   1286   462    283    -640   130    69.8   3.85     1.425
+sf_cold         0.827  8.123  249   1053   530    350    -688   172    71.2   4.03     1.327
+sf_hot_rlo_clo  0.703  6.844  218   1160   515    276    -722   156    64.6   5.76     1.380
+=============== ====== ====== ===== ====== ====== ====== ====== ====== ====== ======== ======
+
+Test amplifier
+~~~~~~~~~~~~~~
+
+``truscale check opamp`` (``make engine-check``, run by ``make test``) generates
+the engine's own amplifier at one case and simulates it in ngspice
+(``truscale/testamp.py``). It is one side of the signal path with the engine's
+fingers, the two bias diodes fed from bench current sources, and the reference.
+The tail node and the bias nodes, which carry no differential signal, are held by
+1 F bench capacitors, and a bench loop on the loads' gate, open above a nanohertz,
+holds the output at ``vcm``. The error pair's share is a bench current sink on o1,
+and the output carries the network load of g4 as a capacitor.
+
+The amplifier run prints gm of each device at the operating point and \|A\| f at
+10 MHz as GBW. For the second pole a second run puts Cc straight from o1 to the
+output, the form that the expression describes, and drives o1 with an AC current,
+so that the pair's transcapacitance stays out. Three poles and a right-half-plane
+zero are fitted to its sweep from 10 Hz to 1 GHz (the fit must describe every
+point within 0.1 in the natural log), and the second pole is compared with the
+expression evaluated without the native device's capacitance on o1. Every figure
+must agree within 25 %. A figure that ngspice does not print once, an unreadable
+sweep, a fit that does not describe it, or a case that the engine cannot predict
+fails the check.
+
+At commit eff6d51:
+
+=========== ============= ============= ========= ============= ============= ========
+figure      tt_room       ngspice       error     fs_hot        ngspice       error
+=========== ============= ============= ========= ============= ============= ========
+gm xp1      0.7587 mS     0.761 mS      -0.3 %    0.6311 mS     0.6326 mS     -0.2 %
+gm xnc1     0.9079 mS     0.9109 mS     -0.3 %    0.8419 mS     0.8438 mS     -0.2 %
+gm xnf1     0.7051 mS     0.7066 mS     -0.2 %    0.6555 mS     0.6559 mS     -0.1 %
+gm xn2p     7.532 mS      7.546 mS      -0.2 %    6.953 mS      6.98 mS       -0.4 %
+gm xnk2p    8.22 mS       8.24 mS       -0.2 %    7.52 mS       7.567 mS      -0.6 %
+gm xpk2p    5.932 mS      5.94 mS       -0.1 %    5.052 mS      5.069 mS      -0.3 %
+gm xp2p     5.513 mS      5.519 mS      -0.1 %    4.679 mS      4.706 mS      -0.6 %
+GBW         485.6 MHz     470.4 MHz     +3.2 %    404 MHz       368 MHz       +9.8 %
+p2          330.3 MHz     322.3 MHz     +2.5 %    304.9 MHz     313.9 MHz     -2.9 %
+=========== ============= ============= ========= ============= ============= ========
+
+The largest error is GBW at fs_hot, +9.8 %. There the first stage's output
+resistance is low (the pair works at 0.28 V of VSD), and its conductance adds to
+the Miller path's, so \|A\| f falls short of gm1 / (2π Cc). The engine's own open
+loop gives 370 MHz there at 10 MHz.
+
+Two earlier forms of the bench were wrong and are worth knowing. With the bias
+nodes left to their diodes, the half circuit's pfet cascode gates moved with the
+signal, which the differential circuit cancels, and the second pole came out
+25 % low. And ngspice's pole-zero analysis of the transistor deck returned the
+same pole pair at 1e8 rad/s some 50 times, so the poles come from the fit.
+
+Against the hand cell's benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``truscale predict opamp --sizes sizes/opamp.toml --case tt_room --case fs_hot``
+evaluates the hand-sized cell with the engine's model, for the four networks of
+the op-amp's own loop bench. The hand cell's widths and lengths are off the
+tables' grid, so tables were built for them at the corners below
+(``truscale tables --device pfet_01v8_lvt --length 0.7 --width 8 --corner tt_room
+--corner fs_hot`` and likewise for each signal-path device). The benches are the
+extracted cell of commit 63afad6 in the CI form. The engine's figures are from
+commit eff6d51.
+
+===================== ========= ========= ======= ========= ========= =======
+network and corner    PM        PM        error   gain      gain      error
+                      engine    bench             engine    bench
+                      (deg)     (deg)     (deg)   (dB)      (dB)      (dB)
+===================== ========= ========= ======= ========= ========= =======
+hold, tt_room         86.9      83.3      +3.6    79.2      76.9      +2.3
+int, tt_room          73.6      71.8      +1.8    78.3      75.0      +3.3
+dbl1, tt_room         80.3      78.8      +1.5    75.5      72.1      +3.4
+dbl2, tt_room         73.5      72.0      +1.5    77.8      74.2      +3.6
+hold, fs_hot          87.7      84.3      +3.4    69.9      69.2      +0.7
+int, fs_hot           76.4      74.6      +1.8    68.8      67.5      +1.3
+dbl1, fs_hot          82.1      80.7      +1.4    66.0      64.6      +1.4
+dbl2, fs_hot          76.4      74.9      +1.5    68.2      66.8      +1.4
+int, sf_cold_rlo_clo  67.3      65.8      +1.5    80.3      76.3      +4.0
+===================== ========= ========= ======= ========= ========= =======
+
+==================== =============== ================ ==========
+corner               settling engine settling bench   error
+                     (ns)            (ns, both signs)
+==================== =============== ================ ==========
+tt_room              4.96            5.96, 5.75       -17 %, -14 %
+fs_hot               7.29            6.02, 6.89       +21 %, +6 %
+fs_hot_rhi_chi       9.31            9.48, 9.50       -2 %
+sf_cold_rlo_clo      4.44            6.96, 6.98       -36 %
+==================== =============== ================ ==========
+
+The engine is optimistic by 1.4 to 3.6 degrees of phase margin and by 0.7 to
+4.0 dB of loop gain (1.4 dB at most where the gain is least, at fs_hot), which is
+where the targets' room comes from. The settling time is close at the slowest
+case, fs_hot with both passives high, and off by up to 36 % elsewhere. The
+engine's step response is a linear one of a four-node model, and the bench's
+0.1 % band catches the last ring of a step that also moves the common mode, so
+the engine's settling figure is trusted at the slowest case only.
+
+The pfet_table_for_nfet fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/pfet_table_for_nfet.patch`` makes the engine read the pfet table
+for every nfet of the signal path. It is a ``[[fault]]`` of
+``signoff/opamp.toml`` whose command is ``make engine-check`` and whose text is
+``prediction check: FAIL``. Before it was wired in, the check on a patched copy
+at commit eff6d51 gave gm of xnc1, xnf1, xn2p and xnk2p 50 to 60 % low and the
+second pole 55 % low at tt_room, and no operating point at fs_hot, where the
+misread cascode found no VGS for its current. ``signoff run signoff/opamp.toml
+--only faults`` then caught it, with miller_shrink and pair_drain_short.
+
 Checks
 ------
 
@@ -178,6 +497,20 @@ Cos for equal beta                        500 fF by hand without Cin, and equal 
                                           with Cin and parasitics
 dummy roles                               removing any one moves beta in its own
                                           configuration only, by more than 5 %
+op-amp gm, GBW and second pole            the engine's test amplifier in ngspice, within
+                                          25 % (``truscale check opamp``)
+op-amp open loop and settling of the      an ngspice run of the same small-signal
+model                                     circuit, within 0.2 % and 0.2 degrees, and
+                                          0.05 ns (``tests/test_amplifier.py``)
+op-amp phase margin, loop gain and        the hand-sized cell's extracted benches, no
+settling                                  bar (above)
+a drain current at another finger width   an ngspice operating point within 3 %
+the check's own verdicts                  a figure just outside 25 % on either side,
+                                          missing, repeated or garbled figures, an
+                                          unreadable sweep, and the largest error and
+                                          the worst case picked in both orders
+                                          (``tests/test_testamp.py``,
+                                          ``tests/test_sizing.py``)
 ========================================= ================================================
 
 The ngspice comparison uses CIa and CIb of different size and nonzero parasitics,

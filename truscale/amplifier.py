@@ -557,7 +557,7 @@ def phase_margin(point: Point, beta: float, c2: float) -> tuple[float, float, fl
     dc = 20 * math.log10(beta * point.gain)
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0 or below[0] == 0:
-        raise DesignError(f"{point.case.name}: the loop gain does not cross unity between 1 kHz and 30 GHz")
+        raise DesignError(f"phase margin: the loop gain does not cross unity between 1 kHz and 30 GHz at {point.case.name}")
     k = below[0]
     fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
     crossover = frequencies[k - 1] * (frequencies[k] / frequencies[k - 1]) ** fraction
@@ -578,7 +578,7 @@ def step_response(point: Point, beta: float, c2: float, times: np.ndarray) -> np
     start = inverse @ delay
     poles, vectors = np.linalg.eig(closed)
     if np.any(poles.real >= 0):
-        raise DesignError(f"{point.case.name}: the closed loop is unstable")
+        raise DesignError(f"settling: the closed loop is unstable at {point.case.name}")
     offset = np.linalg.solve(closed, source)
     weights = np.linalg.solve(vectors, (start + offset).astype(complex))
     output = (vectors[OUT, :] * weights) @ np.exp(np.outer(poles, times)) - offset[OUT]
@@ -591,7 +591,7 @@ STEP_TIMES = np.linspace(0, 40e-9, 8001)
 def _settled(point: Point, output: np.ndarray, band: float) -> float:
     outside = np.nonzero(np.abs(output - 1) > band)[0]
     if len(outside) and outside[-1] == len(STEP_TIMES) - 1:
-        raise DesignError(f"{point.case.name}: the step does not settle within 40 ns")
+        raise DesignError(f"settling: the step does not settle within 40 ns at {point.case.name}")
     return STEP_TIMES[outside[-1] + 1] if len(outside) else 0.0
 
 

@@ -8,10 +8,10 @@ Two commands cover the normal work:
 
 | command | result |
 |---|---|
-| `make` | writes the netlists from the sizes and draws the layouts into `build/` |
-| `make test` | builds the device tables if they are out of date, runs pytest and the proof (`truscale proof`), then `signoff run signoff/opamp.toml` in the CI form |
+| `make` | writes the netlists from the sizes, draws the layouts and sizes the op-amp with the engine (`truscale size opamp`), all into `build/` |
+| `make test` | builds the device tables if they are out of date, runs pytest, the proof (`truscale proof`) and the engine's prediction check (`truscale check opamp`), then `signoff run signoff/opamp.toml` in the CI form |
 
-`make netlist`, `make layout`, `make tables`, `make proof` and `make venv` run the parts on their own, and `make signoff-release` and `make release` run the release form (below). `make tables` sweeps every device, L and corner in ngspice into `build/tables/` (`doc/tables.rst`), and `make plots` draws the pictures of `doc/tables.rst` from them. Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'` (`make plots` adds matplotlib). `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and the device tables and runs `make` and `make test`.
+`make netlist`, `make layout`, `make tables`, `make proof`, `make engine`, `make engine-check` and `make venv` run the parts on their own, and `make signoff-release` and `make release` run the release form (below). `make tables` sweeps every device, L and corner in ngspice into `build/tables/` (`doc/tables.rst`), and `make plots` draws the pictures of `doc/tables.rst` from them. Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'` (`make plots` adds matplotlib). `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and the device tables and runs `make` and `make test`.
 
 `signoff` is the sign-off tool of the machine. It is installed there and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits 0 when everything that fails is listed in `signoff/pending`. `make test` then passes although the block is still open.
 
@@ -76,9 +76,17 @@ The engine carries the integrator's feedback factor and loads in the paper's for
 
     truscale: cs: expected a positive capacitance in fF, got -500.0
 
+## Op-amp sizing
+
+`truscale size opamp` (`make engine`) sizes the op-amp's signal path from the device tables for the network of `sizes/opamp.toml` and writes a complete sizes file to `build/engine/opamp.toml`, whose first line names its generator. It picks the lengths, the pair's gm/ID, Cc and the two stage currents so that settling, phase margin, loop gain, supply current, headroom and the nulling branch hold at their worst case among the 15 corners with the passives nominal, low and high, and prints each worst case, the engine's sizes beside the hand sizes, its predictions and its own run time. A requirement that it cannot meet stops it with the requirement and the case, and nothing is written:
+
+    truscale: no lengths meet every requirement; the last tried gave: no second-stage current from 0.4 to 2.6 times the first guess works; settling: 2 ns is not reached at fs_hot_rhi_chi
+
+`--lengths` fixes the lengths, `--settling-ns`, `--phase-margin-deg`, `--loop-gain-db` and `--supply-ma` replace the targets, and `--grid-search` runs a plain grid search over the same tables afterwards and prints the ratio of the run times. `truscale check opamp` (`make engine-check`) simulates the engine's own test amplifier in ngspice at tt_room and fs_hot and holds gm of each device, GBW and the second pole to the predictions within 25 %. It ends with `prediction check: PASS` or `prediction check: FAIL` and exits with status 1 on a failure. `truscale predict opamp --sizes FILE --case CASE` prints the engine's predictions for any sizes file in the networks of the op-amp's own benches. The cell is still drawn from the hand sizes. `doc/engine.rst` describes the model, the method and the figures.
+
 ## Device tables
 
-`truscale tables` (`make tables`) sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at six lengths each and at the 15 corners of the integrator's specification, one single-threaded ngspice run per table spread over the cores, and writes 270 compressed CSV tables to `build/tables/`. It prints a line per table with its run time and the total, and keeps the tables that are newer than their inputs. `truscale.lookup.Tables` reads them back and returns any column (gm/ID, ID/W, fT, gain, the capacitances and more) at a VGS or a gm/ID, a VDS and a VSB, or the worst corner of a column. A point outside the sweep, a missing or garbled table and a table of another device stop with an error. `doc/tables.rst` describes the grid, the columns and the check against a separate simulation.
+`truscale tables` (`make tables`) sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at six lengths each and at the 15 corners of the integrator's specification, one single-threaded ngspice run per table spread over the cores, and writes 270 compressed CSV tables to `build/tables/`. The whole set also holds the engine's two bias diodes at their own finger widths and `passives.csv`, the kit's poly resistors and MIM capacitor at every passive corner and temperature. `--width` and `--length` build tables of another finger width or length. It prints a line per table with its run time and the total, and keeps the tables that are newer than their inputs. `truscale.lookup.Tables` reads them back and returns any column (gm/ID, ID/W, fT, gain, the capacitances and more) at a VGS or a gm/ID, a VDS and a VSB, or the worst corner of a column. A point outside the sweep, a missing or garbled table and a table of another device stop with an error. `doc/tables.rst` describes the grid, the columns and the check against a separate simulation.
 
 ## Tools
 
@@ -102,7 +110,7 @@ Every Python package was installed from PyPI, so none needs a stand-in. The mode
 
 | path | contents |
 |---|---|
-| `truscale/` | the engine and the netlist generators (`sizes.py`, `kit.py`, `opamp.py`, `tables.py`, `lookup.py`, `equations.py`, `network.py`, `proof.py`, `cli.py`) |
+| `truscale/` | the engine and the netlist generators (`sizes.py`, `kit.py`, `opamp.py`, `tables.py`, `lookup.py`, `passives.py`, `equations.py`, `network.py`, `proof.py`, `amplifier.py`, `sizing.py`, `testamp.py`, `cli.py`) |
 | `sizes/` | device sizes and network capacitors, one TOML file per cell |
 | `netlist/` | generated schematic netlists |
 | `layout/` | Magic Tcl layout generators |
