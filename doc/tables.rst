@@ -174,7 +174,7 @@ positive in saturation. It delays the drain current of a device driven at its
 gate, i_d = (gm - jω cdg) v_gs, which puts a right-half-plane zero at
 gm / (2π cdg). For the engine's input pair (pfet_01v8_lvt, 14 fingers of 5 um at
 L = 0.75 um, tt_room) it is 113 fF against a cgs of 308 fF, and the zero near
-1.1 GHz costs about 9 degrees at 200 MHz. The sizing engine uses it in its open
+1.1 GHz costs about 10 degrees at 200 MHz. The sizing engine uses it in its open
 loop (``doc/engine.rst``).
 
 The native device's threshold is near zero. At tt_room it is −0.19 to −0.07 V in
