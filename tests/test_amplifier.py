@@ -17,10 +17,10 @@ NETWORK = {"cs": 350.0, "cia": 437.5, "cib": 437.5, "cd": 350.0, "cos": 600.0, "
 
 # a design of the engine's kind, in fingers of the tables' width
 DESIGN = Design(
-    source_l=1.5, reference=4, tail=60, pair=Mos("pfet_01v8_lvt", 0.75, 14), cascode=Mos("nfet_01v8_lvt", 0.5, 4),
+    source_l=1.5, reference=4, tail=64, pair=Mos("pfet_01v8_lvt", 0.75, 11), cascode=Mos("nfet_01v8_lvt", 0.5, 4),
     load=Mos("nfet_01v8_lvt", 0.5, 2), second=Mos("nfet_01v8_lvt", 0.35, 17),
     second_cascode=Mos("nfet_01v8_lvt", 0.5, 30), pfet_cascode=Mos("pfet_01v8_lvt", 1.0, 147), second_source=240,
-    nulling=Mos("nfet_03v3_nvt", 0.5, 1), rz_length=5.07, cc_side=11.0)
+    nulling=Mos("nfet_03v3_nvt", 0.5, 1), rz_length=5.06, cc_side=11.0, error_share=0.2, replica_ratio=5 / 32)
 
 
 @pytest.fixture(scope="module")
@@ -84,7 +84,7 @@ def test_vgs_for_refuses_a_current_outside_the_sweep(model):
 def test_supply_by_hand(typical):
     devices = typical.devices
     tail = devices["xpt"].current
-    expected = tail + 2 * devices["xp2p"].current + tail / 2 / 7 + amplifier.AUXILIARY_CURRENT
+    expected = tail + 2 * devices["xp2p"].current + tail / 2 * 5 / 32 + amplifier.AUXILIARY_CURRENT
     assert typical.supply == pytest.approx(expected, rel=1e-12)
     assert devices["xp1"].current == pytest.approx(tail / 2, rel=1e-12)
 

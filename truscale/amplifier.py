@@ -242,6 +242,17 @@ class Point:
         return native.vgs - native.vth
 
 
+def fixed(update, start: float, what: str, corner: str, steps: int = 60) -> float:
+    """A node voltage by fixed-point iteration, to 1 uV."""
+    value = start
+    for _ in range(steps):
+        new = update(value)
+        if abs(new - value) < 1e-6:
+            return new
+        value = new
+    raise DesignError(f"operating point: {what} does not settle at {corner} in {steps} steps")
+
+
 def cascode_resistance(cascode: Device, bottom: Device) -> float:
     ro_c, ro_b = 1 / cascode.gds, 1 / bottom.gds
     return ro_c + ro_b + (cascode.gm + cascode.gmb) * ro_c * ro_b
@@ -417,53 +428,31 @@ class Model:
         vsg_k = self.vgs_for(diode, corner, current, 0.0, 0.0, diode=True)
         vbpk = vdd - vsg_k
 
-        # first stage: tail and pair, solved together
-        tail_node = design.vcmi + 0.7
-        o1 = 0.6
-        for _ in range(30):
-            tail_current = self.mirrored(devices["xpt"], corner, vsg, vdd - tail_node)
-            branch = tail_current / 2
-            vsg_pair = self.vgs_for(design.pair, corner, branch, max(tail_node - o1, 0.025), vdd - tail_node)
-            new = design.vcmi + vsg_pair
-            if abs(new - tail_node) < 1e-6:
-                break
-            tail_node = new
-
-        # second stage from the output down and up
+        # second stage from the output down and up, which sets o1
         out = design.vcm
-        second_current = None
-        dp = vbpk + 0.5
-        for _ in range(30):
-            second_current = self.mirrored(devices["xp2p"], corner, vsg, vdd - dp)
-            vsg_pk = self.vgs_for(design.pfet_cascode, corner, second_current, max(dp - out, 0.025), vdd - dp)
-            new = vbpk + vsg_pk
-            if abs(new - dp) < 1e-6:
-                break
-            dp = new
-        cp = 0.2
-        for _ in range(30):
-            vgs_k = self.vgs_for(design.second_cascode, corner, second_current, max(out - cp, 0.025), cp)
-            new = max(vbnc - vgs_k, 0.0)
-            if abs(new - cp) < 1e-6:
-                break
-            cp = new
-        for _ in range(30):
-            o1_new = self.vgs_for(design.second, corner, second_current, max(cp, 0.025), 0.0)
-            if abs(o1_new - o1) < 1e-6:
-                break
-            o1 = o1_new
-            vsg_pair = self.vgs_for(design.pair, corner, branch, max(tail_node - o1, 0.025), vdd - tail_node)
-            tail_node = design.vcmi + vsg_pair
+        source_current = lambda dp: self.mirrored(devices["xp2p"], corner, vsg, vdd - dp)
+        dp = fixed(lambda dp: vbpk + self.vgs_for(design.pfet_cascode, corner, source_current(dp),
+                                                  max(dp - out, 0.025), vdd - dp),
+                   vbpk + 0.5, "the pfet cascode's source", corner)
+        second_current = source_current(dp)
+        cp = fixed(lambda cp: max(vbnc - self.vgs_for(design.second_cascode, corner, second_current,
+                                                      max(out - cp, 0.025), cp), 0.0),
+                   0.2, "the nfet cascode's source", corner)
+        o1 = self.vgs_for(design.second, corner, second_current, max(cp, 0.025), 0.0)
+
+        # first stage: the tail's current follows its VDS, which the pair's VSG sets
+        tail_at = lambda node: self.mirrored(devices["xpt"], corner, vsg, vdd - node)
+        tail_node = fixed(lambda node: design.vcmi + self.vgs_for(design.pair, corner, tail_at(node) / 2,
+                                                                  max(node - o1, 0.025), vdd - node),
+                          design.vcmi + 0.7, "the tail node", corner)
+        tail_current = tail_at(tail_node)
+        branch = tail_current / 2
 
         # cascode and load share the branch less the error pair's part
         load_current = branch * (1 - design.error_share)
-        bp = 0.2
-        for _ in range(30):
-            vgs_c = self.vgs_for(design.cascode, corner, load_current, max(o1 - bp, 0.025), bp)
-            new = max(vbnc - vgs_c, 0.0)
-            if abs(new - bp) < 1e-6:
-                break
-            bp = new
+        bp = fixed(lambda bp: max(vbnc - self.vgs_for(design.cascode, corner, load_current, max(o1 - bp, 0.025), bp),
+                                  0.0),
+                   0.2, "the first stage's cascode source", corner)
 
         found["xpb"] = self.device(reference, corner, design.ibias, vsg, 0.0, vgs=vsg)
         found["xpt"] = self.device(devices["xpt"], corner, tail_current, vdd - tail_node, 0.0, vgs=vsg)

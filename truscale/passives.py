@@ -1,9 +1,7 @@
 """Poly resistors and the MIM capacitor over the kit's passive corners and temperature."""
 
 import math
-import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from truscale import kit
-from truscale.tables import TABLES_DIR, TableError, kit_library, library_section
+from truscale.tables import TABLES_DIR, TableError, kit_library, library_section, run_ngspice
 
 GENERATOR = "truscale passives (truscale/passives.py)"
 FILE_NAME = "passives.csv"
@@ -169,22 +167,11 @@ def run(corner: str, folder: Path, library: Path) -> dict[str, float]:
     except TableError as error:
         raise PassivesError(str(error)) from None
 
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "passives.sp").write_text(deck(corner, section))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
     try:
-        done = subprocess.run(["ngspice", "-b", "passives.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve())},
-                              timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise PassivesError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PassivesError(f"{folder}: ngspice ran past {RUN_TIMEOUT} s") from None
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?i)\berror\b", output):
-        raise PassivesError(f"{folder}: ngspice reported an error (see ngspice.log)")
-    return _printed(done.stdout, folder)
+        output = run_ngspice(folder, "passives.sp", deck(corner, section), RUN_TIMEOUT)
+    except TableError as error:
+        raise PassivesError(str(error)) from None
+    return _printed(output, folder)
 
 
 # fits

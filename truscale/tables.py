@@ -313,6 +313,26 @@ class Job:
         return table_meta(self.device, self.length, self.corner, grid, self.width)
 
 
+def run_ngspice(folder: Path, name: str, text: str, timeout: int) -> str:
+    """One batch run of a deck in its own folder with one thread; its output, or an error when
+    ngspice is missing, runs past the timeout, fails or reports an error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve())}, timeout=timeout)
+    except FileNotFoundError:
+        raise TableError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise TableError(f"{folder}: ngspice ran past {timeout} s") from None
+    output = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?i)\berror\b", output):
+        raise TableError(f"{folder}: ngspice reported an error (see ngspice.log)")
+    return output
+
+
 def run_job(job: Job, out: Path, library: Path, grid: Grid) -> float:
     start = time.monotonic()
     folder = out / "runs" / job.stem
@@ -321,19 +341,8 @@ def run_job(job: Job, out: Path, library: Path, grid: Grid) -> float:
         old.unlink()
 
     section = library_section(library, job.corner.process)
-    (folder / "sweep.sp").write_text(sweep_deck(job.device, job.length, job.corner, section, grid, job.width))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve())},
-                              timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise TableError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TableError(f"{folder}: ngspice ran past {RUN_TIMEOUT} s") from None
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?i)\berror\b", done.stdout + done.stderr):
-        raise TableError(f"{folder}: ngspice reported an error (see ngspice.log)")
+    run_ngspice(folder, "sweep.sp", sweep_deck(job.device, job.length, job.corner, section, grid, job.width),
+                RUN_TIMEOUT)
 
     columns = collect(folder, job.corner, grid, job.width)
     write_table(out / f"{job.stem}.csv.gz", job.meta(grid), columns)

@@ -1,9 +1,7 @@
 """The engine's own test amplifier: one side of its op-amp in ngspice, held against the predictions."""
 
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -12,7 +10,7 @@ from scipy.optimize import least_squares
 
 from truscale import amplifier
 from truscale.amplifier import Design, Mos, Point
-from truscale.tables import DIFFUSION, kit_library, library_section
+from truscale.tables import DIFFUSION, TableError, kit_library, library_section, run_ngspice
 
 TOLERANCE = 0.25
 RUN_TIMEOUT = 120
@@ -159,22 +157,10 @@ def passive_lines(passive: str) -> list[str]:
 
 
 def run(folder: Path, text: str) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "testamp.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
     try:
-        done = subprocess.run(["ngspice", "-b", "testamp.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve())},
-                              timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise CheckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{folder}: ngspice ran past {RUN_TIMEOUT} s") from None
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    if done.returncode != 0:
-        raise CheckError(f"{folder}: ngspice exited with {done.returncode} (see ngspice.log)")
-    return output
+        return run_ngspice(folder, "testamp.sp", text, RUN_TIMEOUT)
+    except TableError as error:
+        raise CheckError(str(error)) from None
 
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
