@@ -226,7 +226,7 @@ loop gain           beta gm1 R1 gm2 R2, with cascode resistances from the tables
 =================== ===========================================================
 
 Against the test amplifier below (the engine's design at tt_room, commit
-eff6d51) the model's open loop has 2.2 degrees less phase lag than ngspice at
+e6a4e65) the model's open loop has 2.2 degrees less phase lag than ngspice at
 100 MHz and 4.1 degrees less at 200 MHz, with the magnitude within 3 %. In a trial
 run before the transcapacitance and the cascode node were in the model, the
 difference on an earlier design was 18 degrees at 200 MHz.
@@ -287,18 +287,18 @@ case, and nothing is written. For example ``truscale size opamp --lengths
 0.75,1,1.5,4 --settling-ns 2`` stops with ``settling: 2 ns is not reached at
 fs_hot_rhi_chi``.
 
-The run at commit eff6d51 took 32.9 s on one core. Three length sets fell short
-of loop gain at fs_hot_rlo_clo (60.3 to 61.4 dB), one of them also of the nulling
+The run at commit e6a4e65 took 37.1 s on one core. Three length sets fell short
+of loop gain at fs_hot_rlo_clo (60.1 to 61.3 dB), one of them also of the nulling
 spread (1.40), before the fourth met every requirement. The worst cases were:
 
 =================== ================== ========== ======== ===========================
 requirement         worst case         figure     target   where
 =================== ================== ========== ======== ===========================
-phase margin        sf_hot_rlo_clo     64.6 deg   64       g1 (every phi2 state alike)
-loop gain           fs_hot_rlo_clo     61.61 dB   61.5     second doubling
-settling            fs_hot_rhi_chi     9.37 ns    9.5      g1
-supply current      fs_hot             1.425 mA   2.0
-headroom            sf_cold            29 mV      0        the tail
+phase margin        sf_hot_rlo_clo     65.2 deg   64       g1 (every phi2 state alike)
+loop gain           fs_hot_rlo_clo     62.19 dB   61.5     second doubling
+settling            fs_hot_rhi_chi     9.41 ns    9.5      g1
+supply current      fs_hot             1.437 mA   2.0
+headroom            sf_cold            8 mV       0        the tail
 nulling overdrive   fs_cold            0.80 V     0.15
 nulling spread      ss_hot / ff_cold   1.328      1.35
 =================== ================== ========== ======== ===========================
@@ -319,9 +319,9 @@ device      engine       engine L  hand        hand L   why they differ
 xpb         5 x 4        1.5       10 x 1      1        the engine halves the sources' current
                                                         density and lengthens them for the tail's
                                                         headroom and the second stage's gain
-xpt         5 x 60       1.5       10 x 28     1        145 uA against 264 uA: a smaller pair
+xpt         5 x 64       1.5       10 x 28     1        154 uA against 264 uA: a smaller pair
                                                         keeps Cin, and so beta, up
-xp1         5 x 14       0.75      8 x 12      0.7      gm/ID 10.5 at tt_room against 10.1; L on
+xp1         5 x 11       0.75      8 x 12      0.7      gm/ID 9.4 at tt_room against 10.1; L on
                                                         the tables' grid
 xnc1        5 x 4        0.5       6 x 3       0.5      less branch current
 xnf1        5 x 2        0.5       4.16 x 6    0.5      less branch current
@@ -332,12 +332,12 @@ xnk2p       5 x 30       0.5       8 x 12      0.5      follows the second-stage
 xpk2p       5 x 147      1         12 x 56     1        follows the second-stage current
 xp2p        5 x 240      1.5       10 x 46     1        as xpb
 xrp         5 x 1        0.5       4 x 2       0.5      one finger is the least native share
-xrzp        L 5.07       -         L 2.1       -        Rz of 1196 ohm at tt_room against 678 ohm,
+xrzp        L 5.06       -         L 2.1       -        Rz of 1195 ohm at tt_room against 678 ohm,
                                                         for the smaller Cc
 xccp        11 x 11      -         14.5 x 14.5 -        249 fF against 429 fF
 =========== ============ ========= =========== ======== ===========================================
 
-The engine trades first-stage current for second-stage current: 1.425 mA at its
+The engine trades first-stage current for second-stage current: 1.437 mA at its
 worst case against a prediction of 1.284 mA for the hand cell (1.324 mA in the
 hand cell's extracted sign-off), because it holds the phase margin and the loop
 gain at all 45 cases with 4 degrees and 1.5 dB of room for the prediction
@@ -346,26 +346,27 @@ errors. The currents above are both the engine's figures at tt_room.
 The auxiliary circuits keep the signed-off cell's ratios: a replica of a seventh
 of one half and an error pair that sinks a tenth of each branch. In whole fingers
 of this design the replica's load and the error pair's tail come to one finger
-each, half of a load of two fingers, so the error pair sinks a fifth of the branch
-and the replica is not an even copy. The sizes file records both the intended and
+each, half of a load of two fingers, and the replica's pair to two of eleven
+fingers. The error pair therefore sinks a fifth of the branch, and the replica is
+not an even copy. The sizes file records both the intended and
 the drawn ratios, and the engine's model uses the drawn share. The bias branches,
 the sense and feedforward capacitors and the trim keep their hand sizes.
 
 Predictions
 ~~~~~~~~~~~
 
-In the g4 network, from the run at commit eff6d51:
+In the g4 network, from the run at commit e6a4e65:
 
 =============== ====== ====== ===== ====== ====== ====== ====== ====== ====== ======== ======
 case            gm1    gm2    Cc    Rz     GBW    p2     zero   fc     PM     settling supply
                 (mS)   (mS)   (fF)  (ohm)  (MHz)  (MHz)  (MHz)  (MHz)  (deg)  (ns)     (mA)
 =============== ====== ====== ===== ====== ====== ====== ====== ====== ====== ======== ======
-tt_room         0.759  7.532  249   1196   486    326    -602   153    71.9   4.92     1.375
-fs_hot          0.631  6.953  249   1393   404    301    -512   118    75.3   7.27     1.425
-fs_hot_rhi_chi  0.631  6.953  282   1494   356    317    -418   107    80.1   9.37     1.425
-fs_hot_rlo_clo  0.631  6.953  218   1286   462    283    -640   130    69.8   3.85     1.425
-sf_cold         0.827  8.123  249   1053   530    350    -688   172    71.2   4.03     1.327
-sf_hot_rlo_clo  0.703  6.844  218   1160   515    276    -722   156    64.6   5.76     1.380
+tt_room         0.725  7.532  249   1195   464    330    -603   153    72.4   5.04     1.386
+fs_hot          0.601  6.953  249   1392   385    304    -513   118    75.7   7.33     1.437
+fs_hot_rhi_chi  0.601  6.953  282   1493   339    321    -418   107    80.5   9.41     1.437
+fs_hot_rlo_clo  0.601  6.953  218   1285   440    286    -641   131    70.3   4.14     1.437
+sf_cold         0.786  8.123  249   1052   503    355    -689   170    71.8   4.21     1.334
+sf_hot_rlo_clo  0.673  6.844  218   1159   493    279    -722   156    65.2   4.60     1.391
 =============== ====== ====== ===== ====== ====== ====== ====== ====== ====== ======== ======
 
 Test amplifier
@@ -391,26 +392,26 @@ must agree within 25 %. A figure that ngspice does not print once, an unreadable
 sweep, a fit that does not describe it, or a case that the engine cannot predict
 fails the check.
 
-At commit eff6d51:
+At commit 96e7bd1, on the engine's sizes of commit e6a4e65:
 
 =========== ============= ============= ========= ============= ============= ========
 figure      tt_room       ngspice       error     fs_hot        ngspice       error
 =========== ============= ============= ========= ============= ============= ========
-gm xp1      0.7587 mS     0.761 mS      -0.3 %    0.6311 mS     0.6326 mS     -0.2 %
-gm xnc1     0.9079 mS     0.9109 mS     -0.3 %    0.8419 mS     0.8438 mS     -0.2 %
-gm xnf1     0.7051 mS     0.7066 mS     -0.2 %    0.6555 mS     0.6559 mS     -0.1 %
-gm xn2p     7.532 mS      7.546 mS      -0.2 %    6.953 mS      6.98 mS       -0.4 %
-gm xnk2p    8.22 mS       8.24 mS       -0.2 %    7.52 mS       7.567 mS      -0.6 %
+gm xp1      0.7248 mS     0.7266 mS     -0.2 %    0.6012 mS     0.6025 mS     -0.2 %
+gm xnc1     0.9453 mS     0.9491 mS     -0.4 %    0.8776 mS     0.88 mS       -0.3 %
+gm xnf1     0.7293 mS     0.7312 mS     -0.3 %    0.6784 mS     0.679 mS      -0.1 %
+gm xn2p     7.532 mS      7.545 mS      -0.2 %    6.953 mS      6.978 mS      -0.4 %
+gm xnk2p    8.22 mS       8.238 mS      -0.2 %    7.52 mS       7.56 mS       -0.5 %
 gm xpk2p    5.932 mS      5.94 mS       -0.1 %    5.052 mS      5.069 mS      -0.3 %
 gm xp2p     5.513 mS      5.519 mS      -0.1 %    4.679 mS      4.706 mS      -0.6 %
-GBW         485.6 MHz     470.4 MHz     +3.2 %    404 MHz       368 MHz       +9.8 %
-p2          330.3 MHz     322.3 MHz     +2.5 %    304.9 MHz     313.9 MHz     -2.9 %
+GBW         463.9 MHz     449.4 MHz     +3.2 %    384.8 MHz     352.5 MHz     +9.2 %
+p2          334.1 MHz     326 MHz       +2.5 %    308.4 MHz     315.8 MHz     -2.3 %
 =========== ============= ============= ========= ============= ============= ========
 
-The largest error is GBW at fs_hot, +9.8 %. There the first stage's output
-resistance is low (the pair works at 0.28 V of VSD), and its conductance adds to
+The largest error is GBW at fs_hot, +9.2 %. There the first stage's output
+resistance is low (the pair works at 0.31 V of VSD), and its conductance adds to
 the Miller path's, so \|A\| f falls short of gm1 / (2π Cc). The engine's own open
-loop gives 370 MHz there at 10 MHz.
+loop gives 354 MHz there at 10 MHz.
 
 Two earlier forms of the bench were wrong and are worth knowing. With the bias
 nodes left to their diodes, the half circuit's pfet cascode gates moved with the
@@ -428,7 +429,7 @@ tables' grid, so tables were built for them at the corners below
 (``truscale tables --device pfet_01v8_lvt --length 0.7 --width 8 --corner tt_room
 --corner fs_hot`` and likewise for each signal-path device). The benches are the
 extracted cell of commit 63afad6 in the CI form. The engine's figures are from
-commit eff6d51.
+commit e6a4e65.
 
 ===================== ========= ========= ======= ========= ========= =======
 network and corner    PM        PM        error   gain      gain      error
@@ -452,7 +453,7 @@ corner               settling engine settling bench   error
 ==================== =============== ================ ==========
 tt_room              4.96            5.96, 5.75       -17 %, -14 %
 fs_hot               7.29            6.02, 6.89       +21 %, +6 %
-fs_hot_rhi_chi       9.31            9.48, 9.50       -2 %
+fs_hot_rhi_chi       9.32            9.48, 9.50       -2 %
 sf_cold_rlo_clo      4.44            6.96, 6.98       -36 %
 ==================== =============== ================ ==========
 
@@ -472,9 +473,11 @@ for every nfet of the signal path. It is a ``[[fault]]`` of
 ``signoff/opamp.toml`` whose command is ``make engine-check`` and whose text is
 ``prediction check: FAIL``. Before it was wired in, the check on a patched copy
 at commit eff6d51 gave gm of xnc1, xnf1, xn2p and xnk2p 50 to 60 % low and the
-second pole 55 % low at tt_room, and no operating point at fs_hot, where the
-misread cascode found no VGS for its current. ``signoff run signoff/opamp.toml
---only faults`` then caught it, with miller_shrink and pair_drain_short.
+second pole 55 % low at tt_room, and no operating point at fs_hot. At commit
+96e7bd1 the same run gives 50.1 to 59.8 % and 54.9 % low, and at fs_hot the
+misread first-stage cascode's source does not settle. ``signoff run
+signoff/opamp.toml --only faults`` caught it at commit eff6d51, with
+miller_shrink and pair_drain_short, and CI runs it on every landing.
 
 Checks
 ------

@@ -172,10 +172,14 @@ operating point, a probe deck of ours, not committed).
 ``cdg`` is the model's ``cdg``, stored with its sign turned so that it is
 positive in saturation. It delays the drain current of a device driven at its
 gate, i_d = (gm - jω cdg) v_gs, which puts a right-half-plane zero at
-gm / (2π cdg). For the engine's input pair (pfet_01v8_lvt, 14 fingers of 5 um at
-L = 0.75 um, tt_room) it is 113 fF against a cgs of 308 fF, and the zero near
-1.1 GHz costs about 10 degrees at 200 MHz. The sizing engine uses it in its open
-loop (``doc/engine.rst``).
+gm / (2π cdg). For the engine's input pair (pfet_01v8_lvt, 11 fingers of 5 um at
+L = 0.75 um, tt_room) it is 50 fF against a cgs of 136 fF, and the zero near
+2.3 GHz costs about 5 degrees at 200 MHz. The sizing engine uses it in its open
+loop (``doc/engine.rst``). An AC run of the same finger with its gate driven and
+its drain held gives the drain current's quadrature part as cdg plus cgd. At
+tt_room, VGS = 0.7 V and VDS = 0.6 V it came to 5.55 fF for nfet_01v8_lvt at
+L = 0.5 um against 5.53 fF from the table, and to 6.00 fF for pfet_01v8_lvt at
+L = 0.75 um against 5.99 fF (``tests/test_tables_sim.py``, within 2 %).
 
 The native device's threshold is near zero. At tt_room it is −0.19 to −0.07 V in
 the kit's model bin below L = 0.6 um and +0.04 to +0.11 V from 0.6 um up, so the

@@ -241,6 +241,38 @@ echo "cdb = $&cdb"
     assert csb == pytest.approx(cdb, rel=0.01)
 
 
+# Driving the gate and holding the drain, the drain current's quadrature part is
+# the transcapacitance plus the gate-drain capacitance.
+CDG_TOLERANCE = 0.02
+
+
+@pytest.mark.parametrize("device, length", [("nfet_01v8_lvt", 0.5), ("pfet_01v8_lvt", 0.75)])
+def test_transcapacitance_matches_an_ac_simulation(tmp_path, device, length):
+    sign = -1 if device.startswith("pfet") else 1
+    built = build_small(tmp_path / "tables", device, length, (tables.WIDTH,))
+    body = f"""vg g 0 dc {0.7 * sign:g} ac 1
+vd d 0 {0.6 * sign:g}
+vb b 0 0
+xm d g 0 b sky130_fd_pr__{device} w=5 l={length:g} nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+.control
+set numdgt=8
+ac lin 1 1e7 1e7
+let quadrature = abs(imag(i(vd)))/(2*pi*1e7)
+echo "quadrature = $&quadrature"
+.endc
+.end
+"""
+    output = run_deck(tmp_path / "ac", section_deck(f"{device} gate driven", body))
+    simulated = figures(output, ["quadrature"])["quadrature"]
+
+    table = built.table(device, length, "tt_room")
+    cdg, cgd = table.at("cdg", vgs=0.7, vds=0.6), table.at("cgd", vgs=0.7, vds=0.6)
+    print(f"{device} L={length:g}: cdg + cgd table {(cdg + cgd):.4g} F, AC {simulated:.4g} F")
+    assert (cdg + cgd) / simulated - 1 == pytest.approx(0, abs=CDG_TOLERANCE)
+    assert abs(cgd / simulated - 1) > CDG_TOLERANCE
+
+
 # the builder
 
 def build(tmp_path, *extra) -> int:
