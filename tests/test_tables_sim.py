@@ -202,6 +202,21 @@ echo "id = $&drain"
     assert abs(scaled / simulated - 1) > 0.03
 
 
+def ac_capacitance(tmp_path, device: str, length: float, driven: str, read: str, frequency: float) -> float:
+    """|Im I| / (2 pi f) at the read terminal of one 5 um finger at VGS 0.7 V and VDS 0.6 V, with
+    an AC source on the driven terminal and one 0.29 um strip on each side (in um and um2)."""
+    sign = -1 if device.startswith("pfet") else 1
+    source = {"g": f"vg g 0 dc {0.7 * sign:g}", "d": f"vd d 0 dc {0.6 * sign:g}", "b": "vb b 0 dc 0"}
+    source[driven] += " ac 1"
+    body = "\n".join([*source.values(), f"xm d g 0 b sky130_fd_pr__{device} w=5 l={length:g} nf=1",
+                      "+ ad=1.45 as=1.45 pd=10.58 ps=10.58", ".control", "set numdgt=8",
+                      f"ac lin 1 {frequency:g} {frequency:g}",
+                      f"let capacitance = abs(imag(i(v{read})))/(2*pi*{frequency:g})",
+                      'echo "capacitance = $&capacitance"', ".endc", ".end", ""])
+    output = run_deck(tmp_path / "ac", section_deck(f"{device} {driven} driven", body))
+    return figures(output, ["capacitance"])["capacitance"]
+
+
 # Driving the drain and reading the bulk current gives the junction plus the
 # intrinsic drain-bulk term, which is 1 % of it or less in saturation.
 CDB_TOLERANCE = 0.03
@@ -209,25 +224,8 @@ CDB_TOLERANCE = 0.03
 
 @pytest.mark.parametrize("device, length", [("nfet_01v8_lvt", 0.5), ("pfet_01v8_lvt", 1.0)])
 def test_junction_capacitance_matches_an_ac_simulation(tmp_path, device, length):
-    sign = -1 if device.startswith("pfet") else 1
     built = build_small(tmp_path / "tables", device, length, (tables.WIDTH,))
-
-    # one 0.29 um strip on each side of a 5 um finger, in um and um2
-    body = f"""vg g 0 {0.7 * sign:g}
-vd d 0 {0.6 * sign:g} ac 1
-vb b 0 0
-xm d g 0 b sky130_fd_pr__{device} w=5 l={length:g} nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
-.control
-set numdgt=8
-ac lin 1 1e6 1e6
-let cdb = abs(imag(i(vb)))/(2*pi*1e6)
-echo "cdb = $&cdb"
-.endc
-.end
-"""
-    output = run_deck(tmp_path / "ac", section_deck(f"{device} drain driven", body))
-    simulated = figures(output, ["cdb"])["cdb"]
+    simulated = ac_capacitance(tmp_path, device, length, "d", "b", 1e6)
 
     table = built.table(device, length, "tt_room")
     cdb = table.at("cdb", vgs=0.7, vds=0.6)
@@ -248,23 +246,8 @@ CDG_TOLERANCE = 0.02
 
 @pytest.mark.parametrize("device, length", [("nfet_01v8_lvt", 0.5), ("pfet_01v8_lvt", 0.75)])
 def test_transcapacitance_matches_an_ac_simulation(tmp_path, device, length):
-    sign = -1 if device.startswith("pfet") else 1
     built = build_small(tmp_path / "tables", device, length, (tables.WIDTH,))
-    body = f"""vg g 0 dc {0.7 * sign:g} ac 1
-vd d 0 {0.6 * sign:g}
-vb b 0 0
-xm d g 0 b sky130_fd_pr__{device} w=5 l={length:g} nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
-.control
-set numdgt=8
-ac lin 1 1e7 1e7
-let quadrature = abs(imag(i(vd)))/(2*pi*1e7)
-echo "quadrature = $&quadrature"
-.endc
-.end
-"""
-    output = run_deck(tmp_path / "ac", section_deck(f"{device} gate driven", body))
-    simulated = figures(output, ["quadrature"])["quadrature"]
+    simulated = ac_capacitance(tmp_path, device, length, "g", "d", 1e7)
 
     table = built.table(device, length, "tt_room")
     cdg, cgd = table.at("cdg", vgs=0.7, vds=0.6), table.at("cgd", vgs=0.7, vds=0.6)
