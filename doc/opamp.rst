@@ -82,8 +82,11 @@ The Miller capacitors come to 0.43 pF (ngspice AC on the kit model at the typica
 corner, against 0.429 pF from 2 fF/um2 on the drawn size plus 0.15 um). The
 nulling resistors are 2.85 um wide, and each nulling branch (native device and
 resistor in series) comes to 600 to 830 ohm over the corners below. The sense
-resistors come to about 400 kohm, the sense capacitors to about 150 fF and the
-common-mode feedforward capacitors to about 40 fF.
+resistors come to about 520 kohm (516 kohm at tt, 27 C, in the engine's passives
+table, 439 to 593 kohm over the resistor corners), the sense capacitors to about
+150 fF and the common-mode feedforward capacitors to about 40 fF. Earlier
+versions of this note gave 400 kohm, the sheet resistance times 200 squares. The
+model's effective width is narrower than the drawn 0.35 um.
 
 The pfet current sources are built from one unit (10 um by 1 um, 10 uA), so the
 tail carries 280 uA, the replica 20 uA and each second-stage branch 460 uA at the
@@ -150,10 +153,11 @@ just in triode and delivers 208 uA. The replica follows it there, so the cell ke
 point.
 
 A hand calculation of the nulling branch at ``tt_room`` agrees with the deck. The
-poly resistor is 130 ohm of contacts plus 113.6 ohm per um of length, 369 ohm
-for 2.1 um (the kit model at the typical corner), and the native device gave
-563 ohm at 4 um in the first cell, so about 282 ohm at 8 um. The sum is 651 ohm
-against the 685 ohm of the deck, 5 % apart.
+poly resistor is 143 ohm of heads plus 113.9 ohm per um of length, 382 ohm for
+2.1 um (the engine's passives table, from an ngspice run of the kit model at the
+typical corner), and the native device gave 563 ohm at 4 um in the first cell, so
+about 282 ohm at 8 um. The sum is 664 ohm against the 685 ohm of the deck, 3 %
+apart.
 
 Hand calculation
 ----------------
@@ -275,7 +279,7 @@ The common-mode error pair went from 16 um by 2 um to 8 um by 1 um with the same
 finger counts. With the larger cascodes, the extracted start-up of that step at
 ``ss_cold`` with the resistors and capacitors high ended 12 mV over ``vcm``,
 because the sense node ``cmo`` carried about 1.1 pF of xe2's gate behind the
-400 kohm of the two sense resistors. On the schematic the outputs came down from
+520 kohm of the two sense resistors. On the schematic the outputs came down from
 155 mV over ``vcm`` to 4 mV in the last 0.8 us of the run. A quarter of the gate
 area brings the end figure to 1.4 mV on the schematic (8.2 mV with the old pair).
 
@@ -297,7 +301,7 @@ drain voltage of the real loads. The loads ``xnf1`` and ``xnf2`` and the error-p
 tail ``xet`` take their gates from ``nr``. When the tail sags at ``sf_cold`` the loads
 sag with it, and the share left to the error pair stays close to 14 uA per side.
 
-The outputs are averaged by the two 400 kohm sense resistors (150 fF across each
+The outputs are averaged by the two 520 kohm sense resistors (150 fF across each
 keeps the sense node fast) onto ``cmo``. The error pair compares ``cmo`` with ``vcm``.
 Its ``vcm`` side is split into ``xe1p`` and ``xe1n``, whose drains sit on ``o1p`` and
 ``o1n``, and its ``cmo`` side ``xe2`` dumps into the diode ``xpd``, which holds its
@@ -354,7 +358,7 @@ sense network near 1 MHz deepens. The design review of this change (findings G1
 to G3) showed what that costs with 76 fF: a slower common-mode recovery, a longer
 tail after every common-mode disturbance, and a start-up after a 20 ns supply
 ramp that took over 1 us at ``sf_cold`` and 1.425 V. Two changes answer it. The
-sense resistors went from 140 um to 70 um (about 400 kohm each), which halves the
+sense resistors went from 140 um to 70 um (about 520 kohm each), which halves the
 time constant of the sense network's slow tail, and the feedforward capacitors
 went down to 40 fF. The shorter resistors load the outputs more and cost 1.0 to
 1.5 dB of loop gain on the schematic.
