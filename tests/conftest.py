@@ -33,6 +33,15 @@ def dump_toml(data: dict, prefix: str = "") -> str:
     return "\n".join(lines)
 
 
+@pytest.fixture(scope="session")
+def model():
+    """The engine's model on the built tables, read once for every test that sizes or predicts."""
+    from truscale.amplifier import Model
+    from truscale.lookup import Tables
+    from truscale.passives import Passives
+    return Model(Tables(ROOT / "build" / "tables"), Passives(ROOT / "build" / "tables"))
+
+
 @pytest.fixture
 def base_sizes() -> dict:
     return tomllib.loads((CASES / "opamp_sizes.toml").read_text())

@@ -9,8 +9,6 @@ import pytest
 from conftest import ROOT, dump_toml, run_figures
 from truscale import amplifier, opamp, sizes as sizes_file
 from truscale.amplifier import Design, DesignError, Mos, from_sizes
-from truscale.lookup import Tables
-from truscale.passives import Passives
 from truscale.tables import kit_library, library_section
 
 NETWORK = {"cs": 350.0, "cia": 437.5, "cib": 437.5, "cd": 350.0, "cos": 600.0, "cnext": 700.0}
@@ -21,11 +19,6 @@ DESIGN = Design(
     load=Mos("nfet_01v8_lvt", 0.5, 2), second=Mos("nfet_01v8_lvt", 0.35, 17),
     second_cascode=Mos("nfet_01v8_lvt", 0.5, 30), pfet_cascode=Mos("pfet_01v8_lvt", 1.0, 147), second_source=240,
     nulling=Mos("nfet_03v3_nvt", 0.5, 1), rz_length=5.06, cc_side=11.0, error_share=0.2, replica_ratio=5 / 32)
-
-
-@pytest.fixture(scope="module")
-def model():
-    return amplifier.Model(Tables(ROOT / "build" / "tables"), Passives(ROOT / "build" / "tables"))
 
 
 @pytest.fixture(scope="module")
@@ -91,8 +84,7 @@ def test_supply_by_hand(typical):
 
 def test_second_pole_by_hand(typical):
     c1, c2, cc, gm2 = 200e-15, 1.5e-12, 400e-15, 6e-3
-    point = replace(typical, c1=c1, cc=cc)
-    point.devices["xn2p"] = replace(typical.devices["xn2p"], gm=gm2)
+    point = replace(typical, c1=c1, cc=cc, devices=dict(typical.devices, xn2p=replace(typical.devices["xn2p"], gm=gm2)))
     expected = gm2 * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
     assert amplifier.second_pole(point, c2) == pytest.approx(expected, rel=1e-12)
     assert expected == pytest.approx(1.0 / (2 * math.pi) * 6e-3 * 0.4 / (0.3 + 0.4 * 1.7) * 1e12, rel=1e-9)

@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import pytest
 
-from test_amplifier import DESIGN, NETWORK, model  # noqa: F401 (fixture)
+from test_amplifier import DESIGN, NETWORK
 from truscale import opamp, sizes as sizes_file, sizing
 from truscale.amplifier import from_sizes
 from truscale.cli import main
@@ -48,7 +48,7 @@ def test_spread_in_both_orders():
 # checks of a whole design
 
 @pytest.fixture(scope="module")
-def engine(model):  # noqa: F811
+def engine(model):
     return sizing.Engine(model, NETWORK)
 
 
@@ -60,14 +60,14 @@ def test_design_meets_the_targets(engine):
     assert sizing.meets_everything(engine, DESIGN) == pytest.approx(worst["supply current"].value * 1e-3)
 
 
-def test_tighter_targets_fail(model):  # noqa: F811
+def test_tighter_targets_fail(model):
     strict = sizing.Engine(model, NETWORK, Requirements(settling_ns=3.0))
     worst = {item.requirement: item for item in strict.check(DESIGN)}
     assert not worst["settling"].met and worst["settling"].case.startswith("fs_hot")
     assert sizing.meets_everything(strict, DESIGN) is None
 
 
-def test_impossible_requirement_names_it(model):  # noqa: F811
+def test_impossible_requirement_names_it(model):
     strict = sizing.Engine(model, NETWORK, Requirements(settling_ns=2.0))
     with pytest.raises(SizingError, match=r"settling: 2 ns is not reached at [a-z]{2}_(cold|room|hot)"):
         strict.size_for(LENGTHS, 8.0, 11.0)
@@ -75,7 +75,8 @@ def test_impossible_requirement_names_it(model):  # noqa: F811
 
 # the command
 
-def test_size_command_writes_nothing_when_it_fails(tmp_path, capsys):
+def test_size_command_writes_nothing_when_it_fails(tmp_path, capsys, monkeypatch, model):
+    monkeypatch.setattr("truscale.cli.engine_model", lambda folder: model)
     out = tmp_path / "engine.toml"
     status = main(["size", "opamp", "--lengths", "0.75,1,1.5,4", "--settling-ns", "2", "--out", str(out)])
     assert status == 1 and not out.exists()

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from test_amplifier import DESIGN, NETWORK, model  # noqa: F401 (fixture)
+from test_amplifier import DESIGN, NETWORK
 from truscale import sizing, testamp
 from truscale.cli import main
 from truscale.testamp import CheckError, Figure
@@ -103,7 +103,7 @@ def test_fit_refuses_a_response_it_cannot_describe():
 
 # the whole check in ngspice
 
-def test_check_case(tmp_path, model):  # noqa: F811
+def test_check_case(tmp_path, model):
     figures = testamp.check_case(model, DESIGN, NETWORK, "tt_room", tmp_path)
     assert [figure.name for figure in figures] == [f"gm {name}" for name in testamp.CHECKED] + ["gbw", "p2"]
     assert all(figure.met for figure in figures), testamp.report("tt_room", figures)

@@ -411,7 +411,7 @@ class Model:
         tail_current = found["xpt"].current
         replica = tail_current / 2 * design.replica_ratio
         supply = tail_current + 2 * found["xp2p"].current + replica + AUXILIARY_CURRENT
-        return Point(case, nodes, found, cc, rz, supply, c1, cz, c2, pair.cgg, rsense)
+        return Point(case, dict(nodes), dict(found), cc, rz, supply, c1, cz, c2, pair.cgg, rsense)
 
     def operating(self, design: Design, corner: str, vdd: float):
         """Node voltages and devices of one side at a device corner."""
