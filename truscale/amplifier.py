@@ -291,6 +291,17 @@ class Model:
             self._tables[key] = self.tables.table(mos.kind, mos.l, corner, width=mos.w)
         return self._tables[key]
 
+    def preload(self, design: Design, cases) -> None:
+        """Reads the tables of every device of a design at the cases' corners."""
+        kinds = list(design.devices().values())
+        for kind, width, length, fingers, _ in BIAS_DIODES:
+            kinds.append(Mos(kind, length, fingers, width))
+        for case in cases:
+            for mos in kinds:
+                table = self._table(mos, case.corner)
+                self._curves(table)
+                self._values(table, table.vds[0], table.vsb[0], table.vgs[0])
+
     def _values(self, table, vds: float, vsb: float, vgs: float) -> dict[str, float]:
         """Every small-signal column at one point, trilinear as Table.at, in log for currents and conductances."""
         key = id(table)

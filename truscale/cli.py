@@ -112,7 +112,9 @@ def size(arguments) -> int:
         loop_gain_db=arguments.loop_gain_db or defaults.loop_gain_db,
         supply_ma=arguments.supply_ma or defaults.supply_ma)
     engine = sizing.Engine(model, sizes.network, requirements)
-    result = engine.run(arguments.lengths)
+
+    # against the grid search, which runs on one core, the engine runs on one core too
+    result = engine.run(arguments.lengths, workers=1 if arguments.grid_search else None)
     elapsed = time.monotonic() - started
 
     out = Path(arguments.out)
@@ -142,7 +144,8 @@ def size(arguments) -> int:
     print("\npredictions in the g4 network at tt_room and at the worst cases:")
     print(sizing.prediction_table(result.points, result.loops, ["tt_room"] + worst_cases))
     print(f"\nwrote {out}")
-    print(f"run time {elapsed:.1f} s ({result.seconds:.1f} s sizing, {result.evaluations} evaluations of every case)")
+    print(f"run time {elapsed:.1f} s ({result.seconds:.1f} s sizing, {result.evaluations} evaluations of every case, "
+          f"{engine.workers} {'process' if engine.workers == 1 else 'processes'})")
 
     if arguments.grid_search:
         engine.model._operating.clear()

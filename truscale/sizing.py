@@ -1,7 +1,10 @@
 """Sizing of the op-amp's signal path from the device tables, at the worst case of each requirement."""
 
 import math
+import multiprocessing
+import os
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
 from scipy.optimize import brentq
@@ -95,6 +98,14 @@ class Result:
     loops: dict[str, dict[str, amplifier.Loop]]
     seconds: float
     evaluations: int
+
+
+# the engine that a forked worker of Engine.run sizes with
+_ENGINE = None
+
+
+def _attempt(trial: tuple) -> tuple:
+    return _ENGINE.attempt(*trial)
 
 
 def fingers(value: float) -> int:
@@ -328,45 +339,77 @@ class Engine:
         worst.append(spread(resistances, requirements.nulling_spread))
         return worst
 
-    def attempt(self, lengths: dict, gm_id_pair: float, cc_side: float, log: list) -> tuple | None:
-        """One sizing and its check over every case: (supply at the worst case, design, checks) when
-        every requirement is met."""
+    def attempt(self, lengths: dict, gm_id_pair: float, cc_side: float) -> tuple:
+        """One sizing and its check over every case: the log line, the number of evaluations, and
+        (supply at the worst case, design, checks) when every requirement is met, else None."""
+        before = self.evaluations
+        entry = (lengths, gm_id_pair, cc_side)
         try:
             design = self.size_for(lengths, gm_id_pair, cc_side)
         except (SizingError, DesignError) as error:
-            log.append((lengths, gm_id_pair, cc_side, str(error)))
-            return None
+            return entry + (str(error),), self.evaluations - before, None
         checks = self.check(design)
         failed = [item for item in checks if not item.met]
-        log.append((lengths, gm_id_pair, cc_side, "; ".join(describe(item) for item in failed) or "met"))
+        line = entry + ("; ".join(describe(item) for item in failed) or "met",)
         if failed:
-            return None
+            return line, self.evaluations - before, None
         supply = next(item.value for item in checks if item.requirement == "supply current")
-        return supply, design, checks
+        return line, self.evaluations - before, (supply, design, checks)
 
-    def run(self, lengths: dict | None = None) -> Result:
+    def attempts(self, pool, trials: list[tuple]) -> list:
+        """Attempts in the order given, side by side when a pool is open; the log keeps that order."""
+        if pool is None:
+            found = [self.attempt(*trial) for trial in trials]
+        else:
+            found = list(pool.map(_attempt, trials))
+        for line, evaluations, _ in found:
+            self.log.append(line)
+            self.evaluations += evaluations if pool is not None else 0
+        return [outcome for _, _, outcome in found]
+
+    def run(self, lengths: dict | None = None, workers: int | None = None) -> Result:
         """Lengths first, shortest first, until every requirement holds at its worst case; then the
-        Miller capacitor and the pair's gm/ID, one at a time, for the least supply current."""
+        Miller capacitor and the pair's gm/ID, one at a time, for the least supply current. The
+        attempts of each step run side by side on the usable cores, and the outcome is the one that
+        a run in order gives."""
         start = time.monotonic()
         self.log = []
-        chosen = None
-        for lengths in [lengths] if lengths else LENGTH_ORDER:
-            chosen = self.attempt(lengths, GM_ID_PAIR[0], CC_SIDES[0], self.log)
-            if chosen is not None:
-                break
-        if chosen is None:
-            raise SizingError(f"no lengths meet every requirement; the last tried gave: {self.log[-1][3]}")
-        lengths = self.log[-1][0]
-        best = (chosen, GM_ID_PAIR[0], CC_SIDES[0])
+        workers = self.workers = workers or len(os.sched_getaffinity(0))
+        order = [lengths] if lengths else LENGTH_ORDER
+        if workers > 1:
+            # read every table the attempts can need before the workers fork, so they share them
+            for item in order:
+                self.model.preload(self.start(item, GM_ID_PAIR[0], CC_SIDES[0]), self.fet_cases)
+        global _ENGINE
+        _ENGINE = self
+        pool = ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) if workers > 1 else None
+        try:
+            chosen = None
+            for first in range(0, len(order), workers):
+                batch = order[first:first + workers]
+                outcomes = self.attempts(pool, [(item, GM_ID_PAIR[0], CC_SIDES[0]) for item in batch])
+                found = next(((item, outcome) for item, outcome in zip(batch, outcomes) if outcome), None)
+                if found:
+                    lengths, chosen = found
+                    # the log keeps the attempts up to the first that met every requirement
+                    del self.log[len(self.log) - len(batch) + batch.index(lengths) + 1:]
+                    break
+            if chosen is None:
+                raise SizingError(f"no lengths meet every requirement; the last tried gave: {self.log[-1][3]}")
+            best = (chosen, GM_ID_PAIR[0], CC_SIDES[0])
 
-        for side in CC_SIDES[1:]:
-            found = self.attempt(lengths, best[1], side, self.log)
-            if found is not None and found[0] < best[0][0]:
-                best = (found, best[1], side)
-        for gm_id in GM_ID_PAIR[1:]:
-            found = self.attempt(lengths, gm_id, best[2], self.log)
-            if found is not None and found[0] < best[0][0]:
-                best = (found, gm_id, best[2])
+            outcomes = self.attempts(pool, [(lengths, best[1], side) for side in CC_SIDES[1:]])
+            for side, found in zip(CC_SIDES[1:], outcomes):
+                if found is not None and found[0] < best[0][0]:
+                    best = (found, best[1], side)
+            outcomes = self.attempts(pool, [(lengths, gm_id, best[2]) for gm_id in GM_ID_PAIR[1:]])
+            for gm_id, found in zip(GM_ID_PAIR[1:], outcomes):
+                if found is not None and found[0] < best[0][0]:
+                    best = (found, gm_id, best[2])
+        finally:
+            if pool is not None:
+                pool.shutdown()
+            _ENGINE = None
         return self.result(best[0][1], best[0][2], start)
 
     def result(self, design: Design, checks: list[Worst], start: float) -> Result:
