@@ -10,10 +10,11 @@ The hour is shared out as follows, on two cores.
 =========================== ======== ===================================================
 part                        share    state
 =========================== ======== ===================================================
-engine, venv and pytest     6 min    3.6 min measured (venv, device tables, pytest
-                                     and the proof), sizing not built
-op-amp                      12 min   built, 11.0 min measured with the slow trim,
-                                     12.7 min in a later run
+engine, venv and pytest     6 min    5.3 min measured (venv, device tables,
+                                     sizing, pytest, the proof and the
+                                     prediction check)
+op-amp                      12 min   built, about 8.5 min measured at commit
+                                     a78fc3b (11.0 and 12.7 min in earlier runs)
 integrator                  30 min   not built
 comparators                 6 min    not built
 room left                   6 min
@@ -97,6 +98,17 @@ and two listed misses), the proof under a second, spec 351 s and faults 138 s.
 The equations' 75 tests take about 2 s of that, and the ngspice run among them
 well under a second. The engine's part (venv, tables, pytest, proof) is 217 s,
 3.6 minutes of its 6.
+
+With the engine's op-amp sizing (commit a78fc3b) ``.ci/run`` in a clean clone,
+pinned to two cores with nothing else on those cores, ended in 816 s: venv 39 s,
+``make tables`` 166 s (270 tables in 145 s, the two bias diodes' 30 in 18 s and the
+passives), ``make`` 28 s (of which the sizing 22.7 s on two processes), pytest
+77 s (289 tests and two listed misses), the proof and the prediction check about
+5 s, drc, lvs and pex 15 s, spec 360 s and faults 138 s. The engine's part
+(venv, tables, sizing, pytest, proof and check) is about 315 s, 5.3 minutes of
+its 6. The pfet_table_for_nfet fault adds two prediction checks of about 4 s each
+to the faults. A plain grid search over the same tables ran on one core on the
+machine's other cores at the same time.
 
 CI builds the device tables at all 15 corners and not only at the five of the CI
 form, as this page once planned. The whole set takes 143 s on two cores, and the

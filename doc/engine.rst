@@ -465,6 +465,36 @@ engine's step response is a linear one of a four-node model, and the bench's
 0.1 % band catches the last ring of a step that also moves the common mode, so
 the engine's settling figure is trusted at the slowest case only.
 
+Run time and a plain grid search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``truscale size opamp`` prints its own run time. It runs the attempts of each
+step side by side on the usable cores, with every table read before the workers
+fork, and the outcome is the one that a run in order gives. In the pinned CI run
+of commit a78fc3b it took 22.7 s on two cores.
+
+``truscale size opamp --grid-search`` then runs a plain grid search over the same
+tables and requirements, and prints both run times. The grid holds every length
+set of the engine, the same four pair gm/ID values and four Cc sizes, a branch
+current of 60 to 200 uA in 20 uA steps and a second-stage current of 200 to
+700 uA in 50 uA steps, 33 792 points. Each point starts from the same first design
+with the same Rz rule and is checked at every case in the cases' own order,
+stopping at its first miss. For the comparison the engine runs on one core as
+well. At commit e6a4e65 on one core each:
+
+=================== ============ ================= =============================
+search              run time     designs checked   least supply current
+=================== ============ ================= =============================
+engine              37.1 s       33 evaluations    1.437 mA
+grid                1 710.5 s    33 792 points,    1.444 mA
+                                 14 meet every
+                                 requirement
+=================== ============ ================= =============================
+
+The grid search took 46.2 times as long and found a design 0.5 % worse in
+current. It is coarser than the engine in the stage currents, and its widths are
+those of the first design, without the engine's headroom steps.
+
 The pfet_table_for_nfet fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

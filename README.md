@@ -40,10 +40,11 @@ Times on this project's 8-core machine, from a clean clone with an empty `HOME`:
 | of which spec checks | 180 s | 538 s |
 | of which faults | 82 s | 216 s |
 | `.ci/run` whole, with the companding equations and the proof | 283 s (f6f4dad) | 713 s (089cf6d) |
+| `.ci/run` whole, with the engine's op-amp sizing and prediction check | not run | 816 s (a78fc3b) |
 | release form (`make signoff-release`), not in CI | 385 s (cc8a539) | not run |
 | `make tables` from empty, whole process (d2f0653) | 61 s | 157 s |
 
-The "of which" rows are those of the runs of commit d1d1323, which had the machine to themselves. Four ngspice runs of a design study shared the machine during the first minute of the 8-core run of commit 66696b0. The pinned run of commit eea06af had the release form beside it on the other six cores, where that release run took 475 s. The release run of commit 8024475 took 517 s while a design reviewer's ngspice runs shared the machine on up to three cores. The 8-core runs of commits e6b89b6 and cc8a539 and the pinned run of commit 6230391 had the machine to themselves too. The op-amp did not change between commits 6230391 and d1d1323, but its spec checks and faults took 538 and 216 s pinned against 500 and 158 s before, so the two-core times vary by about 15 % from run to run. With the slow trim both forms of the op-amp end in `SIGNOFF PASS`. The runs of commits f6f4dad and 089cf6d had the machine to themselves, and `doc/budget.rst` gives the stages of the pinned one.
+The "of which" rows are those of the runs of commit d1d1323, which had the machine to themselves. Four ngspice runs of a design study shared the machine during the first minute of the 8-core run of commit 66696b0. The pinned run of commit eea06af had the release form beside it on the other six cores, where that release run took 475 s. The release run of commit 8024475 took 517 s while a design reviewer's ngspice runs shared the machine on up to three cores. The 8-core runs of commits e6b89b6 and cc8a539 and the pinned run of commit 6230391 had the machine to themselves too. The op-amp did not change between commits 6230391 and d1d1323, but its spec checks and faults took 538 and 216 s pinned against 500 and 158 s before, so the two-core times vary by about 15 % from run to run. With the slow trim both forms of the op-amp end in `SIGNOFF PASS`. The runs of commits f6f4dad and 089cf6d had the machine to themselves, and `doc/budget.rst` gives the stages of the pinned one. The pinned run of commit a78fc3b shared the machine with a grid-search benchmark on one of the other cores, and `doc/budget.rst` gives its stages too.
 
 ## Netlist generator
 
