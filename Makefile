@@ -16,9 +16,13 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install -e '.[test]'
 	touch $@
 
-# every device, L and corner; tables that are up to date are kept
+# every device, L and corner; tables that are up to date are kept. The unit
+# tests' small table is built beside them, where signoff holds the committed
+# copy in tests/cases/ to it.
 tables: venv
 	$(PYTHON) -m truscale tables
+	$(PYTHON) -m truscale tables --out build/fixture --device nfet_01v8_lvt --length 0.5 --corner tt_room \
+		--vds 0.1,0.3,0.6,1.0 --vsb 0,0.2
 
 plots: tables $(VENV)/.plots
 	$(PYTHON) doc/plot_tables.py

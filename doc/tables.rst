@@ -357,9 +357,10 @@ Unit tests
 
 ``tests/cases/nfet_01v8_lvt_l0.5_tt_room.csv.gz`` is a small table of
 nfet_01v8_lvt at L = 0.5 um and tt_room for the unit tests, built by the same
-generator on a reduced grid. It is built in a scratch folder and copied, because
-the builder leaves its run folder beside the table::
+generator on a reduced grid. ``make tables`` builds it into ``build/fixture/``,
+apart from the full set because the builder leaves its run folder beside the
+table, and ``signoff`` holds the committed copy to that build (``[[rebuilt]]`` in
+``signoff/opamp.toml``). After a change to the generator it is renewed with::
 
-    truscale tables --out /tmp/fixture --device nfet_01v8_lvt --length 0.5 \
-        --corner tt_room --vds 0.1,0.3,0.6,1.0 --vsb 0,0.2
-    cp /tmp/fixture/nfet_01v8_lvt_l0.5_tt_room.csv.gz tests/cases/
+    make tables
+    cp build/fixture/nfet_01v8_lvt_l0.5_tt_room.csv.gz tests/cases/
