@@ -164,7 +164,8 @@ Op-amp sizing
 ``truscale size opamp`` sizes the op-amp's signal path from the device tables and
 writes a complete sizes file to ``build/engine/opamp.toml``. The cell is still
 drawn from the hand sizes in ``sizes/opamp.toml``, so the engine's file sits beside
-them until the cell is rebuilt from it. The network is the one of the hand sizes
+them until the cell is rebuilt from it (two trial cells are described at the end
+of this section). The network is the one of the hand sizes
 file (Cs = 350 fF, CI = 2.5 Cs, Cd = Cs, Cos = 600 fF, next stage 2 Cs), and the
 engine takes beta and the load of every configuration of the block form at every
 corner, with Cin the pair's cgg at that corner.
@@ -243,8 +244,13 @@ requirement         row       target   sized by
 settling            10 ns     9.5 ns   first-stage current at the slowest case
 phase margin        60 deg    64 deg   second-stage current at the case of least
                                        margin, with Rz following gm2
-loop gain           60 dB     61.5 dB  the lengths, at the case of least gain
+loop gain           60 dB     61.0 dB  the second stage's input device, widened
+                                       until the gain holds in the op-amp's four
+                                       bench networks at every case
 supply current      2.0 mA    2.0 mA   the least of all designs that meet the rest
+bias charge         none      300 ns   the sources' density and length: the 10 uA
+                                       reference must bring the ibias line to its
+                                       working point within 300 ns
 headroom            none      0 V      VDS at least 2 ID/gm for every device, at
                                        every corner
 nulling overdrive   none      0.15 V   the native device at every corner
@@ -275,7 +281,17 @@ The procedure (``truscale/sizing.py``) is:
 5. The check over all 45 cases and every configuration of the block form (hold,
    g1, g2, g4, both halvings and the four update cycles). The settling target is
    held in the normal phi2 states, because the doubling cycles have rows of their
-   own.
+   own. The loop gain is held in the op-amp's own bench networks (hold, int, dbl1
+   and dbl2), where its rows are measured.
+
+Between steps 2 and 3 the loop gain is lifted where it falls short: the second
+stage's input device is widened by a tenth at a time, which lowers o1 and so gives
+the pair more VDS, and the headroom step runs again after each widening.
+
+The targets above are those of the engine at the commit that added the bias
+charge and the bench loop gain. Before it, the loop gain target was 61.5 dB in
+every configuration of the block form and the bias line had no requirement
+(below, "Toward the engine-sized cell").
 
 The lengths come first: pair L 0.75 or 1 um, pfet cascode 1, 1.5 or 2 um, pfet
 sources 1 or 1.5 um with 2 or 4 reference fingers for the 10 uA, shortest first,
@@ -344,12 +360,12 @@ gain at all 45 cases with 4 degrees and 1.5 dB of room for the prediction
 errors. The currents above are both the engine's figures at tt_room.
 
 The auxiliary circuits keep the signed-off cell's ratios: a replica of a seventh
-of one half and an error pair that sinks a tenth of each branch. In whole fingers
-of this design the replica's load and the error pair's tail come to one finger
-each, half of a load of two fingers, and the replica's pair to two of eleven
-fingers. The error pair therefore sinks a fifth of the branch, and the replica is
-not an even copy. The sizes file records both the intended and
-the drawn ratios, and the engine's model uses the drawn share. The bias branches,
+of one half and an error pair that sinks a tenth of each branch. At commit
+e6a4e65 they were drawn in whole fingers, so in this design the replica's load
+and the error pair's tail came to one finger each, half of a load of two fingers,
+and the error pair sank a fifth of the branch. They are now drawn by width (below,
+"Toward the engine-sized cell"). The sizes file records both the intended and the
+drawn ratios, and the engine's model uses the drawn share. The bias branches,
 the sense and feedforward capacitors and the trim keep their hand sizes.
 
 Predictions
@@ -508,6 +524,112 @@ second pole 55 % low at tt_room, and no operating point at fs_hot. At commit
 misread first-stage cascode's source does not settle. ``signoff run
 signoff/opamp.toml --only faults`` caught it at commit eff6d51, with
 miller_shrink and pair_drain_short, and CI runs it on every landing.
+
+Toward the engine-sized cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell is still drawn from the hand sizes. Two trial cells were drawn from the
+engine's sizes, one before and one after the corrections below. Their sizes were
+written under ``build/`` and not committed, and the figures here come from those
+runs.
+
+**First trial.** The engine of commit 5640ab1, with the pair rounded up to twelve
+fingers, because the layout draws the pair A B B A with a dummy at each end and
+even groups (``lay::pair``), so each side takes a multiple of four fingers. The
+engine now rounds the pair so. The layout generator drew the cell as it stood:
+550.9 um by 184.8 um, DRC and LVS clean, extraction passed. The CI form of
+``signoff run signoff/opamp.toml`` then met 10 of its 21 rows. It missed:
+
+========================== ========================== ================ ======
+row                        case                       figure           limit
+========================== ========================== ================ ======
+settling                   fs_hot_rhi_chi             10.45 ns         10
+startup                    ss_cold                    outputs at       band
+                                                      0.72 to 1.09 V
+crossing_startup (and the  ss_cold, 1.425 V           not started      band
+fast ramp)
+crossing_loop_gain         fs_hot, 1.425 V            59.15 dB         60
+crossing_settling_passive  fs_hot_rhi_chi, 1.425 V    10.63 ns         10
+mismatch_alive, _cm        tt_room                    sample 5 lost,   every,
+                                                      117 mV           20 mV
+crossing_mismatch_alive,   ss_cold, 1.425 V           23 of 30 lost,   every,
+_cm, _range                                           -1326 mV, 65 %   20 mV,
+                                                                       50 %
+========================== ========================== ================ ======
+
+The miller_shrink fault's patch no longer applied to the new sizes file. Reading
+the runs gave three causes, and the engine was corrected for two of them:
+
+- The replica's cascode and load were copied at a seventh of the branch, but the
+  loads carry the branch less the error pair's tenth. The replica therefore set
+  the loads to sink the whole branch, and both common-mode loops spent their
+  range on it. The copies are now drawn at the intended ratio by width (whole
+  fingers where they come within 1 %, else the nearest count of narrower fingers,
+  at least 0.5 um), with the replica's cascode and load at a seventh over 0.9. In
+  the schematic of the first trial with this correction, start-up at ss_cold came
+  up at 1.5 V and at 1.425 V, and four of six mismatch samples at ss_cold and
+  1.425 V held their working point (samples 4 and 5 did not).
+- The ibias line. The sources were 2.5 uA fingers at L 1.5, so 544 source and
+  reference fingers, 4 190 um2 of gate, hung on the 10 uA reference. In the
+  mismatch bench at ss_cold and 1.425 V (200 ns ramp) the ibias node was still at
+  0.78 V at 0.6 us and 0.685 V at 0.8 us. vbnc came up only between 0.6 and
+  0.8 us and kicked the trim's ``vt`` up through Ct, and the trim, slow at -20 C,
+  had not recovered when the bench read the outputs at 1.5 us. The hand cell
+  (1 252 um2) reached its working ibias by 0.25 us in the same bench. The engine
+  now has a requirement for it: the gate charge of every device on ibias, cgg
+  integrated from VGS = 0 to the reference's VSG at VDS = 0.3 V, over the 10 uA,
+  at most 300 ns at every corner. The estimate is 234 ns for the hand cell and
+  751 ns for the first trial at ss_cold, against the 0.25 us and the more than
+  0.8 us seen in the bench. 300 ns leaves the trim about 1 us after the bias is
+  up before the mismatch bench reads, and the start-up band begins 0.8 us after
+  the ramp.
+- Wiring. The engine predicted 9.43 ns at fs_hot_rhi_chi; the trial's schematic
+  gave 8.26 ns and its extracted cell 9.34 and 10.45 ns. The extracted wiring is
+  much more than the engine's estimates: 180 fF on each output (estimate 20 fF),
+  379 fF on the pfet cascode's source (not in the model), 40 fF at each input
+  (10 fF) and 39 fF on o1 (20 fF); the hand cell's are 154, 174, 37 and 43 fF. With
+  the measured wiring as the estimates, no length set of the engine met every
+  requirement (phase margin at sf_hot_rlo_clo), so the estimates were left as
+  they are and this is an open weakness of the model.
+
+**The low-supply crossings.** The engine's model now has the specification's
+low-supply cases: the four extremes at 1.425 V, each with the passives nominal,
+low and high (``fs_hot_vdd_1.425`` and so on). Against the first trial's
+extracted benches at fs_hot and 1.425 V it gave 59.7 dB in dbl1 where the bench
+gave 59.15 dB. Sized with these 12 cases as requirements, no design in the
+engine's space met them. A grid of our own over every length set, pair gm/ID 8
+and 9, Cc of 12, 13.5 and 15 um, branch currents of 80 to 170 uA and second-stage
+currents of 350 to 650 uA (each point with the headroom step and Rz, checked at
+every case) came closest at 49 to 58 dB of loop gain at fs_hot_rlo_clo and
+1.425 V, against the 61 dB target, and the best point of half the length sets
+also missed settling there (12.4 to 17.4 ns). The hand cell, whose fingers of 8
+to 12 um lie outside the engine's 5 um set, is predicted 63.2 dB in dbl1 at fs_hot
+and 1.425 V. So the engine sizes at 1.5 V and
+prints the 12 low-supply cases beside, as not required.
+
+**Second trial.** The engine with the corrections above, at the commit that added
+them: 1.279 mA at fs_hot, bias charge 247.5 ns at sf_cold, phase margin 64.6 deg
+at sf_hot_rlo_clo, loop gain 61.4 dB (bench dbl1 at fs_hot_rlo_clo) and settling
+9.46 ns at fs_hot_rhi_chi. Its sources are 5 uA fingers at L 1, the pair 20
+fingers of 5 um at L 0.75, the tail 190 uA, Cc 12 um and the second stage 510 uA
+a side. At 1.425 V the engine prints 57.5 dB of loop gain and 9.91 ns of settling.
+The benches on its schematic (not extracted):
+
+======================================== ============================ ===========
+bench and case                           figure                       row
+======================================== ============================ ===========
+loop, fs_hot, 1.5 V                      dbl1 61.3 dB, int 64.1 dB    60 dB
+loop, fs_hot, 1.425 V                    dbl1 57.4 dB, int 60.3 dB    60 dB
+settle, fs_hot_rhi_chi                   8.51 ns both signs           10 ns
+startup, ss_cold                         started                      started
+mismatch, ss_cold, 1.425 V, samples 4,   held, common mode -5.6 to    20 mV
+5, 9 and 13                              +3.9 mV
+======================================== ============================ ===========
+
+The corrections answer the start-up and the mismatch samples, but the loop gain
+at fs_hot and 1.425 V is 2.6 dB short of its row in the schematic, where the
+engine predicted 57.6 dB. The cell therefore stays on the hand sizes, and
+``engine:opamp_sizing`` stays on ``signoff/pending``.
 
 Checks
 ------

@@ -3,11 +3,21 @@ from dataclasses import replace
 
 import pytest
 
+import numpy as np
+
 from test_amplifier import DESIGN, NETWORK
 from truscale import opamp, sizes as sizes_file, sizing
-from truscale.amplifier import from_sizes
+from truscale.amplifier import Design, Mos, from_sizes
 from truscale.cli import main
 from truscale.sizing import Requirements, SizingError, Worst, spread, worst_of
+
+# the engine's design with the bias-charge and bench loop-gain requirements: sources
+# of 5 uA a finger at L 1, the pair in fours
+SIZED = Design(
+    source_l=1.0, reference=2, tail=38, pair=Mos("pfet_01v8_lvt", 0.75, 20), cascode=Mos("nfet_01v8_lvt", 0.5, 5),
+    load=Mos("nfet_01v8_lvt", 0.5, 3), second=Mos("nfet_01v8_lvt", 0.35, 18),
+    second_cascode=Mos("nfet_01v8_lvt", 0.5, 26), pfet_cascode=Mos("pfet_01v8_lvt", 1.0, 125), second_source=102,
+    nulling=Mos("nfet_03v3_nvt", 0.5, 1), rz_length=4.52, cc_side=12.0, error_share=0.09991, replica_ratio=0.142737)
 
 LENGTHS = {"pair": 0.75, "pfet_cascode": 1.0, "source": 1.5, "reference": 4, "second": 0.35}
 
@@ -53,11 +63,49 @@ def engine(model):
 
 
 def test_design_meets_the_targets(engine):
-    worst = {item.requirement: item for item in engine.check(DESIGN)}
-    assert set(worst) == {"phase margin", "loop gain", "settling", "supply current", "headroom",
+    worst = {item.requirement: item for item in engine.check(SIZED)}
+    assert set(worst) == {"phase margin", "loop gain", "settling", "supply current", "bias charge", "headroom",
                           "nulling overdrive", "nulling spread"}
     assert all(item.met for item in worst.values()), "\n" + sizing.worst_table(list(worst.values()))
-    assert sizing.meets_everything(engine, DESIGN) == pytest.approx(worst["supply current"].value * 1e-3)
+    assert sizing.meets_everything(engine, SIZED) == pytest.approx(worst["supply current"].value * 1e-3)
+    # loop gain is held in the op-amp's bench networks
+    assert worst["loop gain"].about.startswith("bench ")
+
+
+def test_earlier_design_misses_the_bias_charge(engine):
+    # the design of the first engine run drew 240 source fingers of 2.5 uA at L 1.5
+    worst = {item.requirement: item for item in engine.check(DESIGN)}
+    assert not worst["bias charge"].met and worst["bias charge"].value > 600
+    assert sizing.meets_everything(engine, DESIGN) is None
+
+
+def test_sizing_leaves_out_the_low_supply(engine):
+    assert engine.cases and not any(case.low_supply for case in engine.cases)
+    assert len(engine.crossings) == 12 and all(case.vdd == 1.425 for case in engine.crossings)
+    found = {item.requirement: item for item in engine.crossing_check(SIZED)}
+    assert set(found) == {"phase margin", "loop gain", "settling"}
+    assert all(item.case.endswith("_vdd_1.425") for item in found.values())
+    # the engine's design misses the loop gain at the low supply (doc/engine.rst)
+    assert not found["loop gain"].met and found["loop gain"].value < 60
+
+
+def test_tighter_bias_charge_fails(model):
+    strict = sizing.Engine(model, NETWORK, Requirements(bias_charge_ns=150.0))
+    worst = {item.requirement: item for item in strict.check(SIZED)}
+    assert not worst["bias charge"].met and worst["bias charge"].case.endswith("_cold")
+
+
+def test_loop_gain_is_raised_by_the_second_stage(model):
+    engine = sizing.Engine(model, NETWORK, Requirements(loop_gain_db=61.0))
+    short = replace(SIZED, second=replace(SIZED.second, nf=12))
+    assert engine.loop_gain_worst(short)[1] < 61.0
+    fixed = engine.fix_loop_gain(short)
+    assert fixed.second.nf > 12 and engine.loop_gain_worst(fixed)[1] >= 61.0
+    # a loop gain out of reach stops the engine, here where the widening takes the nfet
+    # cascode's margin
+    strict = sizing.Engine(model, NETWORK, Requirements(loop_gain_db=80.0))
+    with pytest.raises(SizingError, match="^(headroom|loop gain): "):
+        strict.fix_loop_gain(short)
 
 
 def test_tighter_targets_fail(model):
@@ -117,15 +165,75 @@ def test_sizes_file_round_trip(tmp_path):
 
 def test_auxiliary_ratios():
     entries = sizing.devices(DESIGN)
-    assert entries["xptr"][3] == round(DESIGN.tail // 2 / 7)
+    # 32 tail fingers of 5 um over 7 is 22.86 um: 5 fingers of 4.57 um
+    assert entries["xptr"] == ("pfet_01v8_lvt", 4.57, 1.5, 5)
+    # two load fingers of 5 um at 2 x 0.1 / 0.9: one finger of 2.22 um
+    assert entries["xet"] == ("nfet_01v8_lvt", 2.22, 0.5, 1)
+    # the replica's load carries a seventh of a half, the loads the half less the error share
+    assert entries["xnlr"] == ("nfet_01v8_lvt", round(10 / 7 / 0.9, 2), 0.5, 1)
+    assert entries["xncr"] == ("nfet_01v8_lvt", round(20 / 7 / 0.9, 2), 0.5, 1)
+    intended = sizing.intended_ratios()
+    for key, value in sizing.drawn_ratios(DESIGN).items():
+        assert value == pytest.approx(intended[key], rel=0.01), key
 
-    # two load fingers would give the error tail 0.44 of a finger, so it keeps one
-    assert entries["xet"][3] == 1
-    assert sizing.drawn_ratios(DESIGN)["error_tail_to_load"] == pytest.approx(0.5)
-
-    # the model then takes the share that those fingers give: a quarter of a load's current a side
     realised = sizing.drawn(DESIGN)
-    assert realised.error_share == pytest.approx(0.25 / 1.25)
-    assert realised.replica_ratio == pytest.approx(5 / 32)
+    assert realised.error_share == pytest.approx(0.1, rel=0.01)
+    assert realised.replica_ratio == pytest.approx(1 / 7, rel=0.01)
     assert entries["xpbc"] == entries["xpb"] == ("pfet_01v8_lvt", 5.0, 1.5, 4)
     assert entries["xnbc"] == ("nfet_01v8_lvt", 0.6, 2.0, 1)
+
+
+def test_copy_in_whole_or_narrowed_fingers():
+    # 10 fingers at 0.3: three whole fingers
+    assert sizing.copy_of("nfet_01v8_lvt", 5.0, 0.5, 10, 0.3) == ("nfet_01v8_lvt", 5.0, 0.5, 3)
+    # 10 fingers at 0.305 is 15.25 um, 1.7 % off three fingers: three of 5.08 um
+    assert sizing.copy_of("nfet_01v8_lvt", 5.0, 0.5, 10, 0.305) == ("nfet_01v8_lvt", 5.08, 0.5, 3)
+    # 10 fingers at 0.3009 is 0.3 % off three fingers, which stand
+    assert sizing.copy_of("nfet_01v8_lvt", 5.0, 0.5, 10, 0.3009)[1:] == (5.0, 0.5, 3)
+    assert sizing.copy_of("nfet_01v8_lvt", 5.0, 0.5, 1, 0.1)[1:] == (0.5, 0.5, 1)
+    with pytest.raises(SizingError, match="under the 0.5 um"):
+        sizing.copy_of("nfet_01v8_lvt", 5.0, 0.5, 1, 0.098)
+
+
+@pytest.mark.parametrize("count, drawn", [(1, 4), (4, 4), (4.01, 8), (11, 12), (12, 12), (13, 16)])
+def test_pair_in_fours(count, drawn):
+    assert sizing.pair_fingers(count) == drawn
+
+
+def test_sized_pair_is_drawable():
+    assert SIZED.pair.nf % 4 == 0
+
+
+# the bias line's charge
+
+class FlatTable:
+    """A table whose cgg is a constant, for a charge that a hand calculation gives."""
+    label = "flat"
+    width = 5.0
+
+    def __init__(self, cgg):
+        self.vgs = np.linspace(0.0, 1.8, 37)
+        self.vds = np.array([0.1, 0.3, 0.5])
+        self.values = {"cgg": np.full((2, 3, 37), cgg)}
+
+
+def test_gate_charge_by_hand():
+    # 10 fF over 0.62 V is 6.2 fC; a rising cgg gives its trapezoid
+    assert sizing.gate_charge(FlatTable(10e-15), 0.62) == pytest.approx(6.2e-15)
+    table = FlatTable(0.0)
+    table.values["cgg"][:, :, :] = 10e-15 + 20e-15 * table.vgs
+    assert sizing.gate_charge(table, 1.0) == pytest.approx(10e-15 + 10e-15)
+    with pytest.raises(SizingError, match="not on the table's grid"):
+        sizing.gate_charge(table, 0.5, vds=0.25)
+    with pytest.raises(SizingError, match="outside the swept range"):
+        sizing.gate_charge(table, 1.9)
+    with pytest.raises(SizingError, match="outside the swept range"):
+        sizing.gate_charge(table, -0.1)
+
+
+def test_bias_charge_follows_the_sources(model):
+    # half the second-stage fingers take about half the charge
+    full = sizing.bias_charge_time(model, SIZED, "ss_cold")
+    half = sizing.bias_charge_time(model, replace(SIZED, second_source=51), "ss_cold")
+    assert 0.5 * full < half < 0.75 * full
+    assert sizing.bias_charge_time(model, SIZED, "ss_cold") > sizing.bias_charge_time(model, SIZED, "ff_hot")

@@ -18,6 +18,11 @@ MIM = "cap_mim_m3_1"
 
 PASSIVE_CORNERS = ("nominal", "low", "high")
 
+# The specification's low-supply crossings: the four process and temperature
+# extremes with the supply 5 % low, each with the passives nominal, low and high.
+LOW_SUPPLY = 1.425
+LOW_SUPPLY_CORNERS = ("ss_cold", "sf_cold", "ff_hot", "fs_hot")
+
 # bias diodes keep the signed-off cell's geometry and currents (um, um, fingers, A)
 VBNC_DIODE = (NFET, 0.6, 2.0, 1, 10e-6)
 VBPK_DIODE = (PFET, 0.5, 0.5, 4, 40e-6)
@@ -151,12 +156,16 @@ class Case:
     temp: float
     vdd: float
 
+    low_supply: bool = False
+
     @property
     def name(self) -> str:
-        if self.passive == "nominal":
-            return self.corner
-        suffix = {"low": "rlo_clo", "high": "rhi_chi"}[self.passive]
-        return f"{self.corner}_{suffix}"
+        name = self.corner
+        if self.passive != "nominal":
+            name += "_" + {"low": "rlo_clo", "high": "rhi_chi"}[self.passive]
+        if self.low_supply:
+            name += f"_vdd_{self.vdd:g}"
+        return name
 
 
 @dataclass
@@ -273,9 +282,15 @@ class Model:
         self._tables = {}
         self._stacks = {}
 
-    def cases(self, passives=PASSIVE_CORNERS) -> list[Case]:
-        return [Case(corner.name, passive, corner.temp, corner.vdd)
-                for corner in self.corners.values() for passive in passives]
+    def cases(self, passives=PASSIVE_CORNERS, low_supply: bool = True) -> list[Case]:
+        """Every corner of the tables with each passive corner, then the low-supply crossings."""
+        found = [Case(corner.name, passive, corner.temp, corner.vdd)
+                 for corner in self.corners.values() for passive in passives]
+        if low_supply:
+            found += [Case(corner.name, passive, corner.temp, LOW_SUPPLY, low_supply=True)
+                      for corner in self.corners.values() if corner.name in LOW_SUPPLY_CORNERS
+                      for passive in passives]
+        return found
 
     def case(self, name: str) -> Case:
         for case in self.cases():

@@ -131,14 +131,15 @@ def size(arguments) -> int:
               f"Cc {side:g} um: {outcome}")
     print("\nworst case of each requirement:")
     print(sizing.worst_table(result.worst))
+    print(f"\nat the low-supply crossings ({len(engine.crossings)} cases at {amplifier.LOW_SUPPLY:g} V), "
+          "reported and not required:")
+    print(sizing.worst_table(engine.crossing_check(result.design)))
     print("\nsignal path beside the hand sizes:")
     print(sizing.device_table(result.design, sizes))
-    intended = {"replica_pair_to_pair": sizing.REPLICA_RATIO, "replica_load_to_load": sizing.REPLICA_RATIO,
-                "replica_tail_to_tail": sizing.REPLICA_RATIO / 2,
-                "error_tail_to_load": 2 * sizing.ERROR_SHARE / (1 - sizing.ERROR_SHARE)}
+    intended = sizing.intended_ratios()
     for key, value in sizing.drawn_ratios(result.design).items():
-        if abs(value / intended[key] - 1) > 0.1:
-            print(f"note: {key} is {value:.3g} as drawn in whole fingers, against {intended[key]:.3g} intended")
+        if abs(value / intended[key] - 1) > 0.01:
+            print(f"note: {key} is {value:.4g} as drawn, against {intended[key]:.4g} intended")
     print("\ndevices at tt_room:")
     print(sizing.gm_table(result.points["tt_room"]))
     print("\npredictions in the g4 network at tt_room and at the worst cases:")

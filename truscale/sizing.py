@@ -7,6 +7,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
+import numpy as np
 from scipy.optimize import brentq
 
 from truscale import amplifier
@@ -24,8 +25,9 @@ class Requirements:
 
     settling_ns: float = 9.5
     phase_margin_deg: float = 64.0
-    loop_gain_db: float = 61.5
+    loop_gain_db: float = 61.0
     supply_ma: float = 2.0
+    bias_charge_ns: float = 300.0
     headroom_v: float = 0.0
     nulling_overdrive_v: float = 0.15
     nulling_spread: float = 1.35
@@ -70,6 +72,9 @@ KNOBS = {
     "xn2p": ("second_cascode", 1.1), "xnk2p": ("second_cascode", 1 / 1.1),
     "xp2p": ("pfet_cascode", 1.1), "xpk2p": ("pfet_cascode", 1 / 1.1),
 }
+
+# widenings of the second stage's input device tried for the loop gain
+LOOP_GAIN_STEPS = 12
 
 # the native device's share of the nulling resistance at the typical case
 NULLING_SHARE = 0.5
@@ -117,7 +122,9 @@ class Engine:
         self.model = model
         self.network = network
         self.requirements = requirements
-        self.cases = model.cases()
+        # sized at the nominal supply; the low-supply crossings are reported beside
+        self.cases = model.cases(low_supply=False)
+        self.crossings = [case for case in model.cases() if case.low_supply]
         self.typical = model.case("tt_room")
         self.evaluations = 0
 
@@ -141,6 +148,11 @@ class Engine:
             point = self.model.point(design, case)
             found[case.name] = (point, self.loops(point))
         return found
+
+    def bench_loops(self, point: Point) -> dict[str, amplifier.Loop]:
+        """Loops of the op-amp's own bench networks, in which its loop gain rows are measured."""
+        return {name: amplifier.loop(point, self.network, configuration)
+                for name, configuration in amplifier.BENCH.items()}
 
     def settling(self, design: Design, case) -> float:
         point = self.model.point(design, case)
@@ -167,6 +179,7 @@ class Engine:
         reference = lengths.get("reference", REFERENCE)
         unit = 10e-6 / reference
         pair = self.width_for(Mos(PFET, lengths["pair"], 1), branch, gm_id_pair, 0.4, 0.35)
+        pair = replace(pair, nf=pair_fingers(pair.nf))
         cascode = self.width_for(Mos(NFET, CASCODE_L, 1), branch * 0.9, GM_ID_START["cascode"], 0.3, 0.2)
         load = self.width_for(Mos(NFET, LOAD_L, 1), branch * 0.9, GM_ID_START["load"], 0.2, 0.0)
         stage = self.width_for(Mos(NFET, lengths["second"], 1), second, GM_ID_START["second"], 0.2, 0.0)
@@ -208,18 +221,46 @@ class Engine:
             count = max(1, round(mos.nf * step)) if step < 1 else fingers(mos.nf * step)
             if count == mos.nf:
                 count = mos.nf + (1 if step > 1 else -1)
+            if field == "pair":
+                # whole groups of four, up or down
+                count = pair_fingers(count) if count > mos.nf else 4 * (count // 4)
             if count < 1:
                 raise SizingError(f"headroom: {device} has {margin * 1e3:.0f} mV over 2 ID/gm at {case} "
                                   f"with one finger of {field}")
             design = replace(design, **{field: replace(mos, nf=count)})
         raise SizingError(f"headroom: {device} has {margin * 1e3:.0f} mV over 2 ID/gm at {case} after 80 steps")
 
+    def loop_gain_worst(self, design: Design) -> tuple[str, float]:
+        worst = None
+        for case in self.cases:
+            for loop in self.bench_loops(self.model.point(design, case)).values():
+                if worst is None or loop.loop_gain_db < worst[1]:
+                    worst = (case.name, loop.loop_gain_db)
+        return worst
+
+    def fix_loop_gain(self, design: Design) -> Design:
+        """Widen the second stage's input device until the loop gain holds at its worst case. The
+        first stage's gain is held down by the pair's output resistance where its VDS is short, and
+        a wider device lowers o1 and so lifts the pair's VDS."""
+        for _ in range(LOOP_GAIN_STEPS):
+            case, gain = self.loop_gain_worst(design)
+            if gain >= self.requirements.loop_gain_db:
+                return design
+            second = design.second
+            design = self.fix_headroom(replace(design, second=replace(second, nf=fingers(second.nf * 1.1))))
+        case, gain = self.loop_gain_worst(design)
+        if gain < self.requirements.loop_gain_db:
+            raise SizingError(f"loop gain: {gain:.1f} dB at {case} with the second stage widened "
+                              f"{LOOP_GAIN_STEPS} times")
+        return design
+
     def scale_first_stage(self, design: Design, factor: float) -> Design:
         """Tail, pair, cascodes and loads scaled together, so that each keeps its current density."""
         tail = 2 * fingers(design.tail * factor / 2)
         ratio = tail / design.tail
         scaled = lambda mos: replace(mos, nf=fingers(mos.nf * ratio))
-        return replace(design, tail=tail, pair=scaled(design.pair), cascode=scaled(design.cascode),
+        return replace(design, tail=tail, pair=replace(design.pair, nf=pair_fingers(design.pair.nf * ratio)),
+                       cascode=scaled(design.cascode),
                        load=scaled(design.load))
 
     def scale_second_stage(self, design: Design, factor: float) -> Design:
@@ -301,7 +342,7 @@ class Engine:
             if best is None:
                 raise SizingError(f"no second-stage current from {SECOND_STAGE_SCAN[0]:g} to "
                                   f"{SECOND_STAGE_SCAN[-1]:g} times the first guess works; {reasons[-1]}")
-            design = drawn(self.set_nulling(self.fix_headroom(best[1])))
+            design = drawn(self.set_nulling(self.fix_loop_gain(self.fix_headroom(best[1]))))
             if design == settled:
                 break
             settled = design
@@ -323,21 +364,43 @@ class Engine:
         for name, (point, loops) in self.evaluate(design).items():
             for loop in loops.values():
                 add("phase margin", name, loop.phase_margin, "deg", requirements.phase_margin_deg, loop.configuration)
-                add("loop gain", name, loop.loop_gain_db, "dB", requirements.loop_gain_db, loop.configuration)
+            for bench, loop in self.bench_loops(point).items():
+                add("loop gain", name, loop.loop_gain_db, "dB", requirements.loop_gain_db, f"bench {bench}")
             for configuration in SETTLING:
                 add("settling", name, loops[configuration].settling * 1e9, "ns", requirements.settling_ns,
                     configuration)
             add("supply current", name, point.supply * 1e3, "mA", requirements.supply_ma)
+            if point.case.passive == "nominal" and not point.case.low_supply:
+                add("bias charge", name, bias_charge_time(self.model, design, point.case.corner) * 1e9, "ns",
+                    requirements.bias_charge_ns)
             margins = point.headroom()
             device = min(margins, key=margins.get)
             add("headroom", name, margins[device], "V", requirements.headroom_v, device)
             add("nulling overdrive", name, point.nulling_overdrive, "V", requirements.nulling_overdrive_v)
-            if point.case.passive == "nominal":
+            if point.case.passive == "nominal" and not point.case.low_supply:
                 resistances.append(Worst("nulling resistance", name, point.rz, "ohm", 0.0, True))
 
         worst = [worst_of(entries, entries[0].requirement not in MAXIMA) for entries in found.values()]
         worst.append(spread(resistances, requirements.nulling_spread))
         return worst
+
+    def crossing_check(self, design: Design) -> list[Worst]:
+        """Loop gain, phase margin and settling at the low-supply crossings, against the engine's
+        targets, reported and not required."""
+        requirements = self.requirements
+        found: dict[str, list[Worst]] = {}
+        for case in self.crossings:
+            point = self.model.point(design, case)
+            loops = self.loops(point)
+            add = lambda name, value, unit, limit, about: found.setdefault(name, []).append(
+                Worst(name, case.name, value, unit, limit, value <= limit if name in MAXIMA else value >= limit, about))
+            for loop in loops.values():
+                add("phase margin", loop.phase_margin, "deg", requirements.phase_margin_deg, loop.configuration)
+            for bench, loop in self.bench_loops(point).items():
+                add("loop gain", loop.loop_gain_db, "dB", requirements.loop_gain_db, f"bench {bench}")
+            for configuration in SETTLING:
+                add("settling", loops[configuration].settling * 1e9, "ns", requirements.settling_ns, configuration)
+        return [worst_of(entries, entries[0].requirement not in MAXIMA) for entries in found.values()]
 
     def attempt(self, lengths: dict, gm_id_pair: float, cc_side: float) -> tuple:
         """One sizing and its check over every case: the log line, the number of evaluations, and
@@ -420,7 +483,46 @@ class Engine:
 
 
 # requirements whose worst case is the greatest value
-MAXIMA = ("settling", "supply current", "nulling spread")
+MAXIMA = ("settling", "supply current", "nulling spread", "bias charge")
+
+
+# Gates on the ibias line. At start-up the 10 uA reference alone pulls this
+# line from the supply down to its working point, and the rest of the cell
+# waits for it: the time is the gates' charge from VSG = 0 to the reference's
+# VSG over 10 uA.
+ON_IBIAS = ("xpb", "xpbc", "xptb", "xpt", "xptr", "xp2p", "xp2n", "xpto")
+# VDS at which the gates' capacitance is read, about the sources' working VDS
+BIAS_CHARGE_VDS = 0.3
+
+
+def gate_charge(table, vgs: float, vds: float = BIAS_CHARGE_VDS) -> float:
+    """Gate charge of one finger of a table from VGS = 0 to vgs at VSB = 0: cgg integrated over
+    the table's VGS grid, linear between its points."""
+    j = int(np.argmin(np.abs(table.vds - vds)))
+    if abs(table.vds[j] - vds) > 1e-9:
+        raise SizingError(f"{table.label}: VDS {vds:g} V is not on the table's grid")
+    if not 0 <= vgs <= table.vgs[-1]:
+        raise SizingError(f"{table.label}: VGS {vgs:g} V is outside the swept range")
+    grid = table.vgs
+    cgg = table.values["cgg"][0, j]
+    inside = grid < vgs
+    points = np.append(grid[inside], vgs)
+    values = np.append(cgg[inside], np.interp(vgs, grid, cgg))
+    return float(np.trapezoid(values, points))
+
+
+def bias_charge_time(model: Model, design: Design, corner: str) -> float:
+    """Seconds for the reference current to charge the gates on the ibias line to its working
+    point. Copies of other widths are counted by width in fingers of the tables' width."""
+    reference = design.devices()["xpb"]
+    vsg = model.vgs_for(reference, corner, design.ibias, 0.0, 0.0, diode=True)
+    entries = devices(design)
+    charge = 0.0
+    for name in ON_IBIAS:
+        kind, w, l, nf = entries[name]
+        table = model.tables.table(kind, l, corner)
+        charge += gate_charge(table, vsg) * w * nf / table.width
+    return charge / design.ibias
 
 
 def worst_of(entries: list[Worst], least: bool) -> Worst:
@@ -492,8 +594,33 @@ REPLICA_RATIO = 1 / 7
 ERROR_SHARE = 0.1
 
 
+# narrowest finger that a copy is drawn with, um
+COPY_MIN_W = 0.5
+
+
 def ratio_fingers(fingers_of: int, ratio: float) -> int:
     return max(1, round(fingers_of * ratio))
+
+
+def copy_of(kind: str, w: float, l: float, nf: int, ratio: float) -> tuple:
+    """A copy of a device at ratio of its width, as (kind, w, l, nf): whole fingers of the
+    device's width where they give the ratio within 1 %, else the nearest finger count with
+    the finger narrowed to 10 nm, so that the copy keeps the device's current density."""
+    total = w * nf * ratio
+    count = max(1, round(total / w))
+    if abs(count * w / total - 1) <= 0.01:
+        return (kind, w, l, count)
+    width = round(total / count, 2)
+    if width < COPY_MIN_W:
+        raise SizingError(f"a copy of {nf} x {w:g} um at {ratio:.4g} needs fingers of {width:g} um, "
+                          f"under the {COPY_MIN_W:g} um that the copies are drawn with")
+    return (kind, width, l, count)
+
+
+def pair_fingers(count: float) -> int:
+    """The pair is drawn A B B A with a dummy at each end and groups of even fingers, so each side
+    has a multiple of four fingers."""
+    return 4 * max(1, math.ceil(count / 4 - 1e-9))
 
 
 def devices(design: Design) -> dict[str, tuple]:
@@ -502,18 +629,19 @@ def devices(design: Design) -> dict[str, tuple]:
     mos = lambda item: (item.kind, item.w, item.l, item.nf)
     replica = REPLICA_RATIO
     share = ERROR_SHARE
+    copy = lambda item, ratio: copy_of(item.kind, item.w, item.l, item.nf, ratio)
     found = {
         "xpb": unit(design.reference), "xpbc": unit(design.reference), "xptb": unit(design.reference),
-        "xptr": unit(ratio_fingers(design.tail // 2, replica)),
-        "xp1r": mos(replace(design.pair, nf=ratio_fingers(design.pair.nf, replica / 2))),
-        "xp2r": mos(replace(design.pair, nf=ratio_fingers(design.pair.nf, replica / 2))),
-        "xncr": mos(replace(design.cascode, nf=ratio_fingers(design.cascode.nf, replica))),
-        "xnlr": mos(replace(design.load, nf=ratio_fingers(design.load.nf, replica))),
+        "xptr": copy_of(PFET, design.source_w, design.source_l, design.tail // 2, replica),
+        "xp1r": copy(design.pair, replica / 2), "xp2r": copy(design.pair, replica / 2),
+        # the loads carry the branch less the error pair's share, so the replica's
+        # cascode and load are wider by 1 / (1 - share) to keep their current density
+        "xncr": copy(design.cascode, replica / (1 - share)), "xnlr": copy(design.load, replica / (1 - share)),
         "xpt": unit(design.tail),
         "xp1": mos(design.pair), "xp2": mos(design.pair),
         "xnc1": mos(design.cascode), "xnc2": mos(design.cascode),
         "xnf1": mos(design.load), "xnf2": mos(design.load),
-        "xet": mos(replace(design.load, nf=ratio_fingers(design.load.nf, 2 * share / (1 - share)))),
+        "xet": copy(design.load, 2 * share / (1 - share)),
         "xn2p": mos(design.second), "xn2n": mos(design.second),
         "xnk2p": mos(design.second_cascode), "xnk2n": mos(design.second_cascode),
         "xpk2p": mos(design.pfet_cascode), "xpk2n": mos(design.pfet_cascode),
@@ -531,19 +659,32 @@ def drawn(design: Design) -> Design:
     The error-pair tail copies the loads, so it sinks nf_et / nf_load of a load's current, half
     from each side."""
     entries = devices(design)
-    copy = entries["xet"][3] / design.load.nf / 2
+    copy = _width(entries["xet"]) / (design.load.w * design.load.nf) / 2
     return replace(design, error_share=copy / (1 + copy),
-                   replica_ratio=entries["xptr"][3] / (design.tail // 2))
+                   replica_ratio=_width(entries["xptr"]) / (design.source_w * (design.tail // 2)))
+
+
+def _width(entry: tuple) -> float:
+    return entry[1] * entry[3]
+
+
+def intended_ratios() -> dict[str, float]:
+    """The ratios of drawn_ratios that the copies are meant to have."""
+    share = ERROR_SHARE
+    return {"replica_pair_to_pair": REPLICA_RATIO, "replica_cascode_to_cascode": REPLICA_RATIO / (1 - share),
+            "replica_load_to_load": REPLICA_RATIO / (1 - share), "replica_tail_to_tail": REPLICA_RATIO / 2,
+            "error_tail_to_load": 2 * share / (1 - share)}
 
 
 def drawn_ratios(design: Design) -> dict[str, float]:
-    """The copies' fingers over those of the devices they copy, as drawn after rounding."""
+    """The copies' widths over those of the devices they copy, as drawn after rounding."""
     entries = devices(design)
     return {
-        "replica_pair_to_pair": 2 * entries["xp1r"][3] / design.pair.nf,
-        "replica_load_to_load": entries["xnlr"][3] / design.load.nf,
-        "replica_tail_to_tail": entries["xptr"][3] / design.tail,
-        "error_tail_to_load": entries["xet"][3] / design.load.nf,
+        "replica_pair_to_pair": 2 * _width(entries["xp1r"]) / (design.pair.w * design.pair.nf),
+        "replica_cascode_to_cascode": _width(entries["xncr"]) / (design.cascode.w * design.cascode.nf),
+        "replica_load_to_load": _width(entries["xnlr"]) / (design.load.w * design.load.nf),
+        "replica_tail_to_tail": _width(entries["xptr"]) / (design.source_w * design.tail),
+        "error_tail_to_load": _width(entries["xet"]) / (design.load.w * design.load.nf),
     }
 
 
@@ -555,9 +696,9 @@ def sizes_text(design: Design, network: dict, source: str) -> str:
              "[supply]", f"vdd = {design.vdd!r}", f"vcm = {design.vcm!r}", f"vcmi = {design.vcmi!r}",
              f"ibias_ua = {design.ibias * 1e6:.6g}", "", "[network]"]
     lines += [f"{key} = {value!r}" for key, value in network.items()]
-    lines += ["", "# Currents that the auxiliary circuits copy or correct, as their whole fingers give",
+    lines += ["", "# Currents that the auxiliary circuits copy or correct, as their drawn widths give",
               "# them (intended a seventh of one half and a tenth of each branch), and the",
-              "# copies' fingers over those of the devices they copy",
+              "# copies' widths over those of the devices they copy",
               "[ratios]", f"replica_to_half = {design.replica_ratio:.6g}",
               f"error_pair_to_branch = {design.error_share:.6g}"]
     lines += [f"{key} = {value:.6g}" for key, value in drawn_ratios(design).items()]
@@ -672,10 +813,13 @@ def meets_everything(engine: Engine, design: Design) -> float | None:
         loops = engine.loops(point)
         if any(loops[name].settling * 1e9 > requirements.settling_ns for name in SETTLING):
             return None
-        if any(loop.phase_margin < requirements.phase_margin_deg or loop.loop_gain_db < requirements.loop_gain_db
-               for loop in loops.values()):
+        if any(loop.phase_margin < requirements.phase_margin_deg for loop in loops.values()):
             return None
-        if case.passive == "nominal":
+        if any(loop.loop_gain_db < requirements.loop_gain_db for loop in engine.bench_loops(point).values()):
+            return None
+        if case.passive == "nominal" and not case.low_supply:
+            if bias_charge_time(engine.model, design, case.corner) * 1e9 > requirements.bias_charge_ns:
+                return None
             resistances.append(point.rz)
         worst = max(worst, point.supply)
     if max(resistances) / min(resistances) > requirements.nulling_spread:
