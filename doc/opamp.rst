@@ -1021,11 +1021,39 @@ and without the trim (65.72 and 65.74 dB). With every extracted capacitance
 removed, the cell before the trim and an earlier drawing of it gave 69.86 and
 69.84 dB in the hold network at ``fs_hot``, against 70.36 and 69.18 dB with the
 capacitances. So the loss comes from the extracted capacitances of the new
-layout. We have not found which; in the
-drawings of this round the same figure moved between 64.6 and 66.7 dB as the
-trim's rows changed. Settling, the common-mode margins and
+layout. In the drawings of this round the same figure moved between 64.6 and
+66.7 dB as the trim's rows changed. Settling, the common-mode margins and
 ``crossing_settling_passive`` came out better, the last because the vbpk trunk
 no longer couples into ``inp`` (slow trim, above).
+
+The capacitances that cost the gain are those from each input to its own side's
+first-stage output: 5.28 fF from ``inp`` to ``o1p`` and 5.45 fF from ``inn`` to
+``o1n`` in the extraction of commit 5640ab1, where the input trunks run past the
+o1 tracks. The pair drives o1 against its gate, so each of them is multiplied by
+the first stage's gain (about 13 at ``fs_hot``) and appears as some 70 fF more
+on the op-amp input. That lowers the feedback factor of every network, and the
+loop gain with it, while the amplifier's own gain stays where it was. In the loop
+bench at ``fs_hot`` (extracted netlist of commit 5640ab1, our runs of the bench
+deck as signoff writes it):
+
+=================================================== ======= ======= ======= =======
+netlist                                             hold    int     dbl1    dbl2
+                                                    (dB)    (dB)    (dB)    (dB)
+=================================================== ======= ======= ======= =======
+schematic                                           69.82   68.55   65.72   67.90
+extracted                                           69.19   67.52   64.64   66.78
+extracted, inp-o1p and inn-o1n removed              69.66   68.28   65.44   67.60
+extracted, those and inp-inn (9.09 fF) removed      69.77   68.46   65.63   67.81
+=================================================== ======= ======= ======= =======
+
+The two couplings to o1 account for 0.80 of the 1.08 dB that the extraction
+takes in dbl1, the coupling between the inputs (doubled for a differential
+signal) for 0.19 dB, and the rest of the extracted capacitance for 0.09 dB.
+The first trial cell drawn from the engine's sizes (engine note, "Toward the
+engine-sized cell") has 3.72 fF from ``inp`` to ``o1p`` and a first stage of
+lower gain, and its extraction took 0.34 dB in dbl1 at ``fs_hot`` (63.12 against
+62.78 dB). Routing the input trunks clear of the o1 tracks, or shielding them,
+is the layout's remedy; it has not been done.
 
 Wire resistance
 ---------------
