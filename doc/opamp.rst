@@ -598,12 +598,27 @@ corner                   samples at a    common mode,  common mode,     range sh
 ======================== ======= ======= ============= ================ ============= ================
 tt_room                  30      0       -5.0, +6.3    -9.8 to +11.0    -38 to +30    -7.8 to +9.7
 ss_cold, 1.425 V         30      0       -3.4, +8.2    -8.5 to +13.6    -39 to +32    -7.8 to +9.6
+sf_cold, 1.425 V         30      0       -2.8, +17.1   -9.9 to +19.2    -36 to +31    -8.8 to +7.7
 ======================== ======= ======= ============= ================ ============= ================
 
-The mean is +0.6 mV at ``tt_room`` and +2.6 mV at ``ss_cold``. Without
-mismatch the trim leaves +1.6 mV and +3.6 mV, a systematic offset of the trim
-amplifier, whose input pair sits at unequal drain voltages (``ia`` against
-``vt``). The spread (sigma 3.5 and 3.7 mV) is mostly the trim amplifier's own
+The ``sf_cold`` line comes from our runs of the same 30 seeds with the bench deck
+as signoff writes it, its corner changed from ss to sf, on the extracted cell of
+commit 07811eb. It holds the row's worst common mode, 0.8 mV inside the limit,
+and the release form now runs it (``crossing_mismatch_..._sf_cold`` in
+``signoff/opamp.release.own.toml``); the release form was not run on that commit.
+The CI form keeps ``ss_cold``, where the range share is worst, because 30 more
+extracted runs would take the op-amp past its share of CI's time.
+
+The mean is +0.6 mV at ``tt_room``, +2.6 mV at ``ss_cold`` and +4.6 mV at
+``sf_cold``. Without mismatch the trim leaves +1.6 mV, +3.6 mV and +3.4 mV, a
+systematic offset of the trim amplifier, whose input pair and mirror sit at
+unequal drain voltages (``ia`` against ``vt``): ``vt`` less ``ia`` is 0.18 V at
+``tt_room``, 0.40 V at ``ss_cold`` and 0.39 V at ``sf_cold`` (both at 1.425 V), so
+the systematic part is about 8.8 mV per volt of that difference at all three. It
+is most of the mean at the cold corners, and the 3-sigma band at ``sf_cold`` sits
+off centre by it. Balancing the trim amplifier's drains (a diode side that
+follows ``vt``, or a longer mirror) would remove it; that belongs with the
+engine-sized cell and has not been done. The spread (sigma 3.5 and 3.7 mV) is mostly the trim amplifier's own
 mismatch. On the schematic, four times the area in both its input pair and its
 mirror took the sigma from 4.7 to 2.6 mV, but those larger devices spoiled the
 fast-ramp start-up (attempts below). The input offset at ``tt_room`` is the
