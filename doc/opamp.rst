@@ -541,8 +541,16 @@ With the slow trim the other benches met the same trap. One settle run at
 ``ss_cold`` overflowed inside the xhigh_po model on the way to a solution, which
 voids the run. The loop, settle and cmswing benches therefore give the solver
 ``.nodeset`` guesses of ``cmo`` at ``vcm`` and ``vt`` at 1.0 V, which it drops
-once it has converged. The loop bench also takes each phase margin as its
-principal value, because the trim's integrator puts the common-mode loop near
+once it has converged. A random fault draw at review halved ``xnk2n`` and met the
+same overflow at ``ss_cold`` (loop) and at ``fs_hot`` with both passives high
+(settle). We drew that copy (``xnk2n`` 8 um by 6 fingers, layout of commit
+5640ab1, extracted) and ran the two benches as signoff writes them: the loop
+bench gave 64.9, 63.3, 60.4 and 62.5 dB and phase margins of 80.9, 70.0, 77.3 and
+70.3 deg in its four networks, and the settle bench 9.12 and 6.64 ns for the two
+signs, each without an overflow, and the schematic copy likewise. The overflow
+did not come back, so the benches were left as they are; a draw that brings it
+back would show whether source stepping is needed. The loop bench also takes
+each phase margin as its principal value, because the trim's integrator puts the common-mode loop near
 -360 deg at 10 Hz at the hot corners, and the margin read 449 deg there before.
 
 The rows are our own, each with 30 fixed-seed samples at ``tt_room`` and again at
