@@ -598,10 +598,6 @@ ERROR_SHARE = 0.1
 COPY_MIN_W = 0.5
 
 
-def ratio_fingers(fingers_of: int, ratio: float) -> int:
-    return max(1, round(fingers_of * ratio))
-
-
 def copy_of(kind: str, w: float, l: float, nf: int, ratio: float) -> tuple:
     """A copy of a device at ratio of its width, as (kind, w, l, nf): whole fingers of the
     device's width where they give the ratio within 1 %, else the nearest finger count with
