@@ -110,6 +110,13 @@ its 6. The pfet_table_for_nfet fault adds two prediction checks of about 4 s eac
 to the faults. A plain grid search over the same tables ran on one core on the
 machine's other cores at the same time.
 
+With the engine's bias-charge and loop-gain steps (commit 38fcc18) the pinned
+clean clone ended in 900 s: venv 30 s, ``make tables`` 165 s, ``make`` 31 s (of
+which the sizing 25.4 s on two processes), ``make test`` 674 s with pytest 74 s,
+spec 413 s and faults 179 s. The release form ran on the machine's other six
+cores at the same time, which is likely why spec and faults took longer than at
+a78fc3b; the op-amp did not change between the two.
+
 CI builds the device tables at all 15 corners and not only at the five of the CI
 form, as this page once planned. The whole set takes 143 s on two cores, and the
 sizing picks its worst corners among all 15.

@@ -611,11 +611,15 @@ sf_cold, 1.425 V         30      0       -2.8, +17.1   -9.9 to +19.2    -36 to +
 
 The ``sf_cold`` line comes from our runs of the same 30 seeds with the bench deck
 as signoff writes it, its corner changed from ss to sf, on the extracted cell of
-commit 07811eb. It holds the row's worst common mode, 0.8 mV inside the limit,
-and the release form now runs it (``crossing_mismatch_..._sf_cold`` in
-``signoff/opamp.release.own.toml``); the release form was not run on that commit.
-The CI form keeps ``ss_cold``, where the range share is worst, because 30 more
-extracted runs would take the op-amp past its share of CI's time.
+commit 07811eb, with ``ngspice -b`` in each run folder. The release form now runs
+that case (``crossing_mismatch_..._sf_cold`` in ``signoff/opamp.release.own.toml``),
+and its run on commit 1e4423b gave -8.8 to +13.6 mV, inside the limit. The two
+disagree: the deck that signoff wrote for sample 1, run again by us with
+``ngspice -b run.sp`` in its folder, gives +10.45 mV where signoff's own run of it
+printed +2.53 mV. We have not found why; until we do, the release form's figure is
+the row's, and our -9.9 to +19.2 mV is the warning that the case sits close to
+the limit. The CI form keeps ``ss_cold``, where the range share is worst, because
+30 more extracted runs would take the op-amp past its share of CI's time.
 
 The mean is +0.6 mV at ``tt_room``, +2.6 mV at ``ss_cold`` and +4.6 mV at
 ``sf_cold``. Without mismatch the trim leaves +1.6 mV, +3.6 mV and +3.4 mV, a
