@@ -45,15 +45,15 @@ layout:
 proof: venv
 	$(PYTHON) -m truscale proof
 
-# The engine's op-amp sizes, beside the hand sizes of sizes/opamp.toml until
-# the cell is rebuilt from them. They are remade when the engine or the sizes
-# change.
+# The engine's op-amp sizes, for the network of sizes/opamp_network.toml,
+# beside the hand sizes of sizes/opamp.toml until the cell is rebuilt from
+# them. They are remade when the engine or its input change.
 ENGINE_SIZES := build/engine/opamp.toml
 
 engine: $(ENGINE_SIZES)
 
-$(ENGINE_SIZES): $(VENV)/.installed sizes/opamp.toml $(wildcard truscale/*.py) | tables
-	$(PYTHON) -m truscale size opamp
+$(ENGINE_SIZES): $(VENV)/.installed sizes/opamp_network.toml $(wildcard truscale/*.py) | tables
+	$(PYTHON) -m truscale size opamp --out $@
 
 # The predictions against the engine's test amplifier in ngspice. It reads
 # the sizes as they are, because the pfet_table_for_nfet fault runs it on a

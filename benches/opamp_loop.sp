@@ -15,7 +15,9 @@
 * op-amp serves all four. ngspice parses a deck with four extracted op-amps
 * about ten times slower than one.
 * The 1e12 resistors only set the floating nodes' DC level. In the hold network
-* rx rises to 1e15 so that the unused x node does not load g.
+* x is cut off from g (no series capacitor) and keeps its 1e12 resistor: with
+* 1e15 there, the AC solve of an engine-sized cell at fs_hot and 1.425 V came out
+* at -94.7 dB with no phase margin, while 1e12 gave 66.5 dB and 78.7 deg.
 .subckt side out g vcm vcmi
 chold out g {cia}
 cground g vcmi {coffset}
@@ -81,7 +83,6 @@ foreach net 1 2 3 4
     let ground = coffset
     let series = 0
     let output = 0
-    let open = 1e15
   end
   if $net = 2
     let feedback = cia + cib + cd

@@ -244,7 +244,7 @@ requirement         row       target   sized by
 settling            10 ns     9.5 ns   first-stage current at the slowest case
 phase margin        60 deg    64 deg   second-stage current at the case of least
                                        margin, with Rz following gm2
-loop gain           60 dB     61.0 dB  the second stage's input device, widened
+loop gain           60 dB     62.0 dB  the second stage's input device, widened
                                        until the gain holds in the op-amp's four
                                        bench networks at every case
 supply current      2.0 mA    2.0 mA   the least of all designs that meet the rest
@@ -288,10 +288,16 @@ Between steps 2 and 3 the loop gain is lifted where it falls short: the second
 stage's input device is widened by a tenth at a time, which lowers o1 and so gives
 the pair more VDS, and the headroom step runs again after each widening.
 
-The targets above are those of the engine at the commit that added the bias
-charge and the bench loop gain. Before it, the loop gain target was 61.5 dB in
-every configuration of the block form and the bias line had no requirement
-(below, "Toward the engine-sized cell").
+Every requirement is held at the 15 corners with the passives nominal, low and
+high, and at the specification's low-supply crossings: the four extremes at
+1.425 V with the same three passive corners (``fs_hot_vdd_1.425`` and so on), 57
+cases in all. The pfets are drawn in fingers of 8 um (pair), 12 um (cascode) and
+10 um (sources), and ``make tables`` sweeps those widths at every corner; the
+nfets keep 5 um. The pfet cascode's L is tried from 1.5 um, and Cc from 13 um.
+Each of these came from a trial cell (below, "Toward the engine-sized cell").
+Before them, the loop gain target was 61.5 dB in every configuration of the
+block form, the bias line had no requirement, the engine sized at 1.5 V only and
+every finger was 5 um wide.
 
 The lengths come first: pair L 0.75 or 1 um, pfet cascode 1, 1.5 or 2 um, pfet
 sources 1 or 1.5 um with 2 or 4 reference fingers for the 10 uA, shortest first,
@@ -607,8 +613,7 @@ to 12 um lie outside the engine's 5 um set, is predicted 63.2 dB in dbl1 at fs_h
 and 1.425 V. So the engine sizes at 1.5 V and
 prints the 12 low-supply cases beside, as not required.
 
-**Second trial.** The engine with the corrections above, at the commit that added
-them: 1.279 mA at fs_hot, bias charge 247.5 ns at sf_cold, phase margin 64.6 deg
+**Second trial.** The engine with the first corrections (commit 07811eb): 1.279 mA at fs_hot, bias charge 247.5 ns at sf_cold, phase margin 64.6 deg
 at sf_hot_rlo_clo, loop gain 61.4 dB (bench dbl1 at fs_hot_rlo_clo) and settling
 9.46 ns at fs_hot_rhi_chi. Its sources are 5 uA fingers at L 1, the pair 20
 fingers of 5 um at L 0.75, the tail 190 uA, Cc 12 um and the second stage 510 uA
@@ -628,7 +633,56 @@ mismatch, ss_cold, 1.425 V, samples 4,   held, common mode -5.6 to    20 mV
 
 The corrections answer the start-up and the mismatch samples, but the loop gain
 at fs_hot and 1.425 V is 2.6 dB short of its row in the schematic, where the
-engine predicted 57.6 dB. The cell therefore stays on the hand sizes, and
+engine predicted 57.6 dB.
+
+**Finger widths.** The hand cell is predicted 63.2 dB there and the second trial
+57.6 dB. Taking the hand cell's signal path into 5 um fingers of the same total
+widths cost 3.8 dB in the engine's model, and putting back one device at a time
+gave back 1.9 dB for the pair (8 um fingers), 1.4 dB for the pfet cascode
+(12 um) and 0.9 dB for the sources (10 um): the kit's models are binned in W, and
+the wider pfet fingers have more output resistance at the same L. With those
+widths and the 12 low-supply cases as requirements, the engine found designs
+again, but only with Cc of 13 um or more, so Cc is now tried from 13 um.
+
+**Third trial and its variants.** With a pfet cascode at L 1 (1.384 mA), the
+extracted CI form met 19 of 21 rows. The output common mode rang from rail to
+rail through the start-up from a 20 ns ramp at ss_cold and 1.425 V, in the
+schematic as well, and the loop gain at fs_hot and 1.425 V came to 59.88 dB
+(engine 62.1 dB, schematic 61.49 dB). The extraction's 1.6 dB there is the
+input-to-o1 coupling of the op-amp note (14.5 fF from ``inp`` to ``o1p`` along a
+pair of 28 fingers of 8 um). With the cascode at L 1.5 the fast-ramp start-up
+came up in the schematic but not in the extracted cell. With the loop gain target
+at 62 dB (L 1.5, 77 fingers of 12 um, 1.381 mA) the extracted CI form met 20 of
+21 rows, with 67.9 dB at fs_hot and 63.7 dB at fs_hot and 1.425 V, settling
+8.89 ns at fs_hot_rhi_chi and 1.402 mA. It missed only the fast-ramp start-up.
+In the schematic that start-up came up once the error pair sank 15 % or 20 % of
+each branch instead of a tenth, so the engine now copies the load for 15 %.
+
+**Where it stands.** Two things keep the cell on the hand sizes. The fast-ramp
+start-up with the error share of 15 % has been run in the schematic only. And
+``miller_shrink`` is not caught: with the triode devices at a quarter width the
+extracted phase margins of the third trial rose at every CI corner (62.2 to
+67.7 deg at sf_cold_rlo_clo, 74.9 to 84.6 deg at fs_hot_rhi_chi), and at
+fs_cold with both passives high too. In this design a larger nulling resistance
+helps. A schematic scan of the poly resistor at those two corners:
+
+============ ========================== ==========================
+poly L (um)  sf_cold_rlo_clo, least PM  fs_hot_rhi_chi, least PM
+============ ========================== ==========================
+4.02 (sized) 59.7 deg                   73.8 deg
+8            63.1 deg                   78.8 deg
+12           65.3 deg                   82.8 deg
+16           56.6 deg (hold)            30.0 deg (hold)
+============ ========================== ==========================
+
+So the Rz rule (cancel the second pole at the heaviest load, half native) leaves
+Rz well under the value of greatest margin, and the fault moves it towards that
+value. A cell with Rz near the top of that curve would gain margin and would make
+the fault visible, because a fourfold triode device would carry it past the edge.
+The engine's model puts the edge lower: its worst margin falls from 68 deg at
+8 um to 43 deg at 10 um, at fs_cold_rhi_chi, while the extracted loop bench there
+with the fault, whose nulling resistance is about that of 10 um, gave 82 deg or
+more. Neither the rule nor the model's edge has been settled, and
 ``engine:opamp_sizing`` stays on ``signoff/pending``.
 
 Checks

@@ -11,15 +11,25 @@ from truscale.amplifier import Design, Mos, from_sizes
 from truscale.cli import main
 from truscale.sizing import Requirements, SizingError, Worst, spread, worst_of
 
-# the engine's design with the bias-charge and bench loop-gain requirements: sources
-# of 5 uA a finger at L 1, the pair in fours
+# a design that meets the engine's bias-charge, bench loop-gain and low-supply
+# requirements (its pfet cascode at L 1): pfet fingers of 8, 12 and 10 um, sources of 10 uA a finger at L 1,
+# the pair in fours
 SIZED = Design(
+    source_l=1.0, reference=1, tail=20, pair=Mos("pfet_01v8_lvt", 0.75, 28, 8.0),
+    cascode=Mos("nfet_01v8_lvt", 0.5, 6), load=Mos("nfet_01v8_lvt", 0.5, 4), second=Mos("nfet_01v8_lvt", 0.35, 31),
+    second_cascode=Mos("nfet_01v8_lvt", 0.5, 28), pfet_cascode=Mos("pfet_01v8_lvt", 1.0, 51, 12.0),
+    second_source=56, nulling=Mos("nfet_03v3_nvt", 0.5, 2), rz_length=3.6, cc_side=13.0, error_share=0.09991,
+    replica_ratio=0.1429, source_w=10.0)
+
+# the second trial cell's design: 5 um fingers, sized at 1.5 V only
+FIVE_UM = Design(
     source_l=1.0, reference=2, tail=38, pair=Mos("pfet_01v8_lvt", 0.75, 20), cascode=Mos("nfet_01v8_lvt", 0.5, 5),
     load=Mos("nfet_01v8_lvt", 0.5, 3), second=Mos("nfet_01v8_lvt", 0.35, 18),
     second_cascode=Mos("nfet_01v8_lvt", 0.5, 26), pfet_cascode=Mos("pfet_01v8_lvt", 1.0, 125), second_source=102,
     nulling=Mos("nfet_03v3_nvt", 0.5, 1), rz_length=4.52, cc_side=12.0, error_share=0.09991, replica_ratio=0.142737)
 
-LENGTHS = {"pair": 0.75, "pfet_cascode": 1.0, "source": 1.5, "reference": 4, "second": 0.35}
+
+LENGTHS = {"pair": 0.75, "pfet_cascode": 1.5, "source": 1.0, "reference": 1, "second": 0.35}
 
 
 def entry(case, value):
@@ -79,14 +89,13 @@ def test_earlier_design_misses_the_bias_charge(engine):
     assert sizing.meets_everything(engine, DESIGN) is None
 
 
-def test_sizing_leaves_out_the_low_supply(engine):
-    assert engine.cases and not any(case.low_supply for case in engine.cases)
-    assert len(engine.crossings) == 12 and all(case.vdd == 1.425 for case in engine.crossings)
-    found = {item.requirement: item for item in engine.crossing_check(SIZED)}
-    assert set(found) == {"phase margin", "loop gain", "settling"}
-    assert all(item.case.endswith("_vdd_1.425") for item in found.values())
-    # the engine's design misses the loop gain at the low supply (doc/engine.rst)
-    assert not found["loop gain"].met and found["loop gain"].value < 60
+def test_low_supply_cases_are_required(engine):
+    low = [case for case in engine.cases if case.low_supply]
+    assert len(low) == 12 and all(case.vdd == 1.425 and case.name.endswith("_vdd_1.425") for case in low)
+    # the second trial's design, of 5 um fingers, meets the loop gain at 1.5 V but not at 1.425 V
+    worst = {item.requirement: item for item in engine.check(FIVE_UM)}
+    assert not worst["loop gain"].met and worst["loop gain"].case.endswith("_vdd_1.425")
+    assert worst["loop gain"].value < 60
 
 
 def test_tighter_bias_charge_fails(model):
@@ -140,14 +149,31 @@ def test_size_command_refuses_bad_options(tmp_path, arguments):
     assert stop.value.code == 2 and not out.exists()
 
 
-def test_size_command_refuses_garbled_sizes(tmp_path, capsys, base_sizes):
-    from conftest import dump_toml
-    base_sizes["network"]["cs"] = "350f"
-    source = tmp_path / "sizes.toml"
-    source.write_text(dump_toml(base_sizes))
+@pytest.mark.parametrize("text, message", [
+    ("[network]\ncs = \"350f\"\ncia = 437.5\ncib = 437.5\ncd = 350.0\ncos = 600.0\ncnext = 700.0\n", "[network] cs"),
+    ("[network]\ncs = -350.0\ncia = 437.5\ncib = 437.5\ncd = 350.0\ncos = 600.0\ncnext = 700.0\n", "[network] cs"),
+    ("[network]\ncs = 350.0\ncia = 437.5\ncib = 437.5\ncd = 350.0\ncos = 600.0\n", "[network] cnext: missing"),
+    ('kit = "sky130"\n[network]\ncs = 350.0\ncia = 437.5\ncib = 437.5\ncd = 350.0\ncos = 600.0\ncnext = 700.0\n',
+     "kit: not a key of a network file"),
+    ("[network\n", "not valid TOML"),
+])
+def test_size_command_refuses_garbled_network(tmp_path, capsys, text, message):
+    source = tmp_path / "network.toml"
+    source.write_text(text)
     out = tmp_path / "engine.toml"
-    assert main(["size", "opamp", "--sizes", str(source), "--out", str(out)]) == 1
-    assert not out.exists() and "[network] cs" in capsys.readouterr().err
+    assert main(["size", "opamp", "--network", str(source), "--out", str(out)]) == 1
+    assert not out.exists() and message in capsys.readouterr().err
+
+
+def test_size_command_refuses_a_missing_network(tmp_path, capsys):
+    out = tmp_path / "engine.toml"
+    assert main(["size", "opamp", "--network", str(tmp_path / "none.toml"), "--out", str(out)]) == 1
+    assert not out.exists() and "no such file" in capsys.readouterr().err
+
+
+def test_committed_network_file_reads(root):
+    network = sizes_file.load_network(root / "sizes/opamp_network.toml")
+    assert network == NETWORK
 
 
 # the sizes file
@@ -167,17 +193,17 @@ def test_auxiliary_ratios():
     entries = sizing.devices(DESIGN)
     # 32 tail fingers of 5 um over 7 is 22.86 um: 5 fingers of 4.57 um
     assert entries["xptr"] == ("pfet_01v8_lvt", 4.57, 1.5, 5)
-    # two load fingers of 5 um at 2 x 0.1 / 0.9: one finger of 2.22 um
-    assert entries["xet"] == ("nfet_01v8_lvt", 2.22, 0.5, 1)
+    # two load fingers of 5 um at 2 x 0.15 / 0.85 (3.53 um): one finger of 3.53 um
+    assert entries["xet"] == ("nfet_01v8_lvt", 3.53, 0.5, 1)
     # the replica's load carries a seventh of a half, the loads the half less the error share
-    assert entries["xnlr"] == ("nfet_01v8_lvt", round(10 / 7 / 0.9, 2), 0.5, 1)
-    assert entries["xncr"] == ("nfet_01v8_lvt", round(20 / 7 / 0.9, 2), 0.5, 1)
+    assert entries["xnlr"] == ("nfet_01v8_lvt", round(10 / 7 / 0.85, 2), 0.5, 1)
+    assert entries["xncr"] == ("nfet_01v8_lvt", round(20 / 7 / 0.85, 2), 0.5, 1)
     intended = sizing.intended_ratios()
     for key, value in sizing.drawn_ratios(DESIGN).items():
         assert value == pytest.approx(intended[key], rel=0.01), key
 
     realised = sizing.drawn(DESIGN)
-    assert realised.error_share == pytest.approx(0.1, rel=0.01)
+    assert realised.error_share == pytest.approx(0.15, rel=0.01)
     assert realised.replica_ratio == pytest.approx(1 / 7, rel=0.01)
     assert entries["xpbc"] == entries["xpb"] == ("pfet_01v8_lvt", 5.0, 1.5, 4)
     assert entries["xnbc"] == ("nfet_01v8_lvt", 0.6, 2.0, 1)
@@ -201,7 +227,7 @@ def test_pair_in_fours(count, drawn):
 
 
 def test_sized_pair_is_drawable():
-    assert SIZED.pair.nf % 4 == 0
+    assert SIZED.pair.nf % 4 == 0 and FIVE_UM.pair.nf % 4 == 0
 
 
 # the bias line's charge
@@ -234,6 +260,6 @@ def test_gate_charge_by_hand():
 def test_bias_charge_follows_the_sources(model):
     # half the second-stage fingers take about half the charge
     full = sizing.bias_charge_time(model, SIZED, "ss_cold")
-    half = sizing.bias_charge_time(model, replace(SIZED, second_source=51), "ss_cold")
+    half = sizing.bias_charge_time(model, replace(SIZED, second_source=28), "ss_cold")
     assert 0.5 * full < half < 0.75 * full
     assert sizing.bias_charge_time(model, SIZED, "ss_cold") > sizing.bias_charge_time(model, SIZED, "ff_hot")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from truscale import amplifier, network, opamp, passives, proof, sizing, tables, testamp
 from truscale.equations import EquationError
-from truscale.sizes import SizesError, load
+from truscale.sizes import SizesError, load, load_network
 
 CELLS = {"opamp": opamp}
 
@@ -17,9 +17,13 @@ CHECK_CASES = ("tt_room", "fs_hot")
 
 def netlist(arguments) -> int:
     cell = CELLS[arguments.cell]
-    source = arguments.sizes or f"sizes/{arguments.cell}.toml"
+    source = Path(arguments.sizes or f"sizes/{arguments.cell}.toml")
     sizes = load(source, cell.KINDS)
-    for path in cell.write(sizes, Path(source).as_posix(), Path(arguments.out_dir)):
+    # a sizes file under the output root is named as it sits there, so that the
+    # copy built under build/rebuilt names the same file as the committed one
+    out = Path(arguments.out_dir)
+    named = source.relative_to(out) if out != Path(".") and source.is_relative_to(out) else source
+    for path in cell.write(sizes, named.as_posix(), out):
         print(f"wrote {path}")
     return 0
 
@@ -70,10 +74,14 @@ def build_tables(arguments) -> int:
     if any(chosen) or arguments.width != tables.WIDTH:
         return status
 
-    # the whole set also holds the engine's bias diodes at their own widths, and the passives
+    # the whole set also holds the engine's bias diodes and its wider pfet fingers
+    # at their own widths, and the passives
     for kind, width, length, _, _ in amplifier.BIAS_DIODES:
         status |= tables.build(out=Path(arguments.out), corners_file=Path(arguments.corners), jobs=arguments.jobs,
                                devices=[kind], lengths=[length], force=arguments.force, width=width)
+    for kind, width, lengths in sizing.FINGER_TABLES:
+        status |= tables.build(out=Path(arguments.out), corners_file=Path(arguments.corners), jobs=arguments.jobs,
+                               devices=[kind], lengths=list(lengths), force=arguments.force, width=width)
     return status | passives.build(out=Path(arguments.out), force=arguments.force)
 
 
@@ -103,7 +111,8 @@ def engine_model(tables_dir: str) -> "amplifier.Model":
 
 def size(arguments) -> int:
     started = time.monotonic()
-    sizes = load(arguments.sizes, opamp.KINDS)
+    network_values = load_network(arguments.network)
+    beside = load(arguments.beside, opamp.KINDS) if Path(arguments.beside).exists() else None
     model = engine_model(arguments.tables)
     defaults = sizing.Requirements()
     requirements = sizing.Requirements(
@@ -111,7 +120,7 @@ def size(arguments) -> int:
         phase_margin_deg=arguments.phase_margin_deg or defaults.phase_margin_deg,
         loop_gain_db=arguments.loop_gain_db or defaults.loop_gain_db,
         supply_ma=arguments.supply_ma or defaults.supply_ma)
-    engine = sizing.Engine(model, sizes.network, requirements)
+    engine = sizing.Engine(model, network_values, requirements)
 
     # against the grid search, which runs on one core, the engine runs on one core too
     result = engine.run(arguments.lengths, workers=1 if arguments.grid_search else None)
@@ -119,10 +128,10 @@ def size(arguments) -> int:
 
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(sizing.sizes_text(result.design, sizes.network, Path(arguments.sizes).as_posix()))
+    out.write_text(sizing.sizes_text(result.design, network_values, Path(arguments.network).as_posix()))
 
     worst_cases = sorted({item.case for item in result.worst if item.case in result.points} - {"tt_room"})
-    print(f"truscale size opamp: the network of {arguments.sizes}, {len(engine.cases)} cases "
+    print(f"truscale size opamp: the network of {arguments.network}, {len(engine.cases)} cases "
           f"({len(model.corners)} corners with the passives nominal, low and high)\n")
     print("tried, in order:")
     for lengths, gm_id, side, outcome in engine.log:
@@ -131,11 +140,11 @@ def size(arguments) -> int:
               f"Cc {side:g} um: {outcome}")
     print("\nworst case of each requirement:")
     print(sizing.worst_table(result.worst))
-    print(f"\nat the low-supply crossings ({len(engine.crossings)} cases at {amplifier.LOW_SUPPLY:g} V), "
-          "reported and not required:")
-    print(sizing.worst_table(engine.crossing_check(result.design)))
-    print("\nsignal path beside the hand sizes:")
-    print(sizing.device_table(result.design, sizes))
+    if beside is not None:
+        print(f"\nsignal path beside {arguments.beside}:")
+    else:
+        print(f"\nsignal path ({arguments.beside} does not exist):")
+    print(sizing.device_table(result.design, beside))
     intended = sizing.intended_ratios()
     for key, value in sizing.drawn_ratios(result.design).items():
         if abs(value / intended[key] - 1) > 0.01:
@@ -253,7 +262,9 @@ def main(argv: list[str] | None = None) -> int:
 
     command = commands.add_parser("size", help="size a cell from the device tables")
     command.add_argument("cell", choices=["opamp"])
-    command.add_argument("--sizes", default="sizes/opamp.toml", help="sizes file whose [network] is used")
+    command.add_argument("--network", default="sizes/opamp_network.toml",
+                         help="file of the [network] capacitors that the op-amp drives")
+    command.add_argument("--beside", default="sizes/opamp.toml", help="sizes file printed beside the engine's")
     command.add_argument("--tables", default=str(tables.TABLES_DIR), help="folder of the device and passive tables")
     command.add_argument("--out", default="build/engine/opamp.toml", help="sizes file to write")
     command.add_argument("--lengths", type=_lengths, help="size with these lengths only: pair L, pfet cascode L, "

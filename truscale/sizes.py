@@ -97,15 +97,50 @@ def _device(name: str, entry, expected: kit.KitDevice, errors: list[str]) -> Dev
     return Device(name, kind, w, l, nf)
 
 
-def load(path: str | Path, topology: Mapping[str, str]) -> Sizes:
-    """Read and check a sizes file against a topology (instance name to kit device kind)."""
-    path = Path(path)
+def _network(data: dict, errors: list[str]) -> dict[str, float]:
+    network = {}
+    entries = data.get("network")
+    if not isinstance(entries, dict):
+        errors.append("[network]: missing table")
+        return network
+    for key in entries:
+        if key not in NETWORK_KEYS:
+            errors.append(f"[network] {key}: not a network capacitor ({', '.join(NETWORK_KEYS)})")
+    for key in NETWORK_KEYS:
+        if key not in entries:
+            errors.append(f"[network] {key}: missing")
+        else:
+            network[key] = _positive("network", key, entries[key], errors)
+    return network
+
+
+def _read(path: Path) -> dict:
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SizesError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_network(path: str | Path) -> dict[str, float]:
+    """Read and check a file that holds only the [network] table, the engine's input."""
+    path = Path(path)
+    data = _read(path)
+    errors: list[str] = []
+    network = _network(data, errors)
+    for key in data:
+        if key != "network":
+            errors.append(f"{key}: not a key of a network file, which holds [network] only")
+    if errors:
+        raise SizesError("\n".join(f"{path}: {error}" for error in errors))
+    return network
+
+
+def load(path: str | Path, topology: Mapping[str, str]) -> Sizes:
+    """Read and check a sizes file against a topology (instance name to kit device kind)."""
+    path = Path(path)
+    data = _read(path)
 
     # kit
     if "kit" not in data:
@@ -124,20 +159,7 @@ def load(path: str | Path, topology: Mapping[str, str]) -> Sizes:
         if not _is_number(value):
             errors.append(f"[supply] {key}: expected a number, got {value!r}")
 
-    # network
-    network = {}
-    entries = data.get("network")
-    if not isinstance(entries, dict):
-        errors.append("[network]: missing table")
-    else:
-        for key in entries:
-            if key not in NETWORK_KEYS:
-                errors.append(f"[network] {key}: not a network capacitor ({', '.join(NETWORK_KEYS)})")
-        for key in NETWORK_KEYS:
-            if key not in entries:
-                errors.append(f"[network] {key}: missing")
-            else:
-                network[key] = _positive("network", key, entries[key], errors)
+    network = _network(data, errors)
 
     # devices
     devices = {}

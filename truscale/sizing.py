@@ -12,6 +12,7 @@ from scipy.optimize import brentq
 
 from truscale import amplifier
 from truscale.amplifier import NATIVE, NFET, PFET, Design, DesignError, Model, Mos, Point
+from truscale.tables import WIDTH
 from truscale.network import CONFIGURATIONS
 
 GENERATOR = "truscale size opamp (truscale/sizing.py)"
@@ -25,7 +26,7 @@ class Requirements:
 
     settling_ns: float = 9.5
     phase_margin_deg: float = 64.0
-    loop_gain_db: float = 61.0
+    loop_gain_db: float = 62.0
     supply_ma: float = 2.0
     bias_charge_ns: float = 300.0
     headroom_v: float = 0.0
@@ -37,12 +38,28 @@ class Requirements:
 SETTLING = ("g1", "g2", "g4", "halve2", "halve4")
 
 # Lengths and the pfet sources' density, tried in this order: pair, pfet
-# cascode, the sources' L and the reference's fingers for its 10 uA.
+# cascode, the sources' L and the reference's fingers for its 10 uA. The pfet
+# cascode starts at L 1.5: the engine's design with L 1 met every requirement,
+# but its output common mode rang from rail to rail through the start-up from a
+# 20 ns supply ramp at ss_cold and 1.425 V (schematic), which the engine does not
+# model, and the same design with L 1.5 came up (doc/engine.rst).
 SECOND_L = 0.35
 LENGTH_ORDER = [
     {"pair": pair, "pfet_cascode": cascode, "source": source, "reference": reference, "second": SECOND_L}
-    for pair in (0.75, 1.0) for cascode in (1.0, 1.5, 2.0) for source in (1.0, 1.5) for reference in (2, 4)
+    for pair in (0.75, 1.0) for cascode in (1.5, 2.0, 1.0) for source in (1.0, 1.5) for reference in (1, 2)
 ]
+
+# Finger widths of the pfets, um. The kit's models are binned in W, and at the
+# same L and total width wider fingers give the pfets more output resistance:
+# at fs_hot and 1.425 V the hand cell's 8 um pair fingers, 12 um cascode fingers
+# and 10 um source fingers gave 1.9, 1.4 and 0.9 dB more loop gain than 5 um
+# fingers of the same total width. The nfets keep the tables' 5 um.
+PAIR_W = 8.0
+PFET_CASCODE_W = 12.0
+SOURCE_W = 10.0
+# the tables that make tables builds for them: (kind, finger width, lengths)
+FINGER_TABLES = ((PFET, PAIR_W, (0.75, 1.0)), (PFET, PFET_CASCODE_W, (1.0, 1.5, 2.0)),
+                 (PFET, SOURCE_W, (1.0, 1.5)))
 CASCODE_L = 0.5
 LOAD_L = 0.5
 SOURCE_L = 1.0
@@ -61,7 +78,7 @@ SECOND_STAGE_SCAN = (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.5, 2.0, 2.6)
 
 # searched per design: the pair's gm/ID (S/A) and the Miller capacitor's side (um)
 GM_ID_PAIR = (8.0, 7.0, 9.0, 10.0)
-CC_SIDES = (11.0, 10.0, 12.0, 13.0)
+CC_SIDES = (13.0, 12.0, 14.0, 15.0)
 
 # The width that lifts each device's margin: the pair's drain margin rises
 # as o1 falls, so with a wider second stage, and the tail's as the pair's VSG
@@ -122,9 +139,8 @@ class Engine:
         self.model = model
         self.network = network
         self.requirements = requirements
-        # sized at the nominal supply; the low-supply crossings are reported beside
-        self.cases = model.cases(low_supply=False)
-        self.crossings = [case for case in model.cases() if case.low_supply]
+        # every corner and passive corner, and the low-supply crossings
+        self.cases = model.cases()
         self.typical = model.case("tt_room")
         self.evaluations = 0
 
@@ -178,15 +194,15 @@ class Engine:
         """A first design at the typical case from the starting gm/ID of each class."""
         reference = lengths.get("reference", REFERENCE)
         unit = 10e-6 / reference
-        pair = self.width_for(Mos(PFET, lengths["pair"], 1), branch, gm_id_pair, 0.4, 0.35)
+        pair = self.width_for(Mos(PFET, lengths["pair"], 1, PAIR_W), branch, gm_id_pair, 0.4, 0.35)
         pair = replace(pair, nf=pair_fingers(pair.nf))
         cascode = self.width_for(Mos(NFET, CASCODE_L, 1), branch * 0.9, GM_ID_START["cascode"], 0.3, 0.2)
         load = self.width_for(Mos(NFET, LOAD_L, 1), branch * 0.9, GM_ID_START["load"], 0.2, 0.0)
         stage = self.width_for(Mos(NFET, lengths["second"], 1), second, GM_ID_START["second"], 0.2, 0.0)
         stage_cascode = self.width_for(Mos(NFET, CASCODE_L, 1), second, GM_ID_START["second_cascode"], 0.5, 0.2)
-        pfet_cascode = self.width_for(Mos(PFET, lengths["pfet_cascode"], 1), second,
+        pfet_cascode = self.width_for(Mos(PFET, lengths["pfet_cascode"], 1, PFET_CASCODE_W), second,
                                       GM_ID_START["pfet_cascode"], 0.3, 0.3)
-        return Design(source_l=lengths.get("source", SOURCE_L), reference=reference,
+        return Design(source_l=lengths.get("source", SOURCE_L), reference=reference, source_w=SOURCE_W,
                       tail=2 * fingers(branch / unit), pair=pair, cascode=cascode, load=load, second=stage, second_cascode=stage_cascode,
                       pfet_cascode=pfet_cascode, second_source=fingers(second / unit),
                       nulling=Mos(NATIVE, NULLING_L, 2), rz_length=2.0, cc_side=cc_side)
@@ -384,24 +400,6 @@ class Engine:
         worst.append(spread(resistances, requirements.nulling_spread))
         return worst
 
-    def crossing_check(self, design: Design) -> list[Worst]:
-        """Loop gain, phase margin and settling at the low-supply crossings, against the engine's
-        targets, reported and not required."""
-        requirements = self.requirements
-        found: dict[str, list[Worst]] = {}
-        for case in self.crossings:
-            point = self.model.point(design, case)
-            loops = self.loops(point)
-            add = lambda name, value, unit, limit, about: found.setdefault(name, []).append(
-                Worst(name, case.name, value, unit, limit, value <= limit if name in MAXIMA else value >= limit, about))
-            for loop in loops.values():
-                add("phase margin", loop.phase_margin, "deg", requirements.phase_margin_deg, loop.configuration)
-            for bench, loop in self.bench_loops(point).items():
-                add("loop gain", loop.loop_gain_db, "dB", requirements.loop_gain_db, f"bench {bench}")
-            for configuration in SETTLING:
-                add("settling", loops[configuration].settling * 1e9, "ns", requirements.settling_ns, configuration)
-        return [worst_of(entries, entries[0].requirement not in MAXIMA) for entries in found.values()]
-
     def attempt(self, lengths: dict, gm_id_pair: float, cc_side: float) -> tuple:
         """One sizing and its check over every case: the log line, the number of evaluations, and
         (supply at the worst case, design, checks) when every requirement is met, else None."""
@@ -520,7 +518,8 @@ def bias_charge_time(model: Model, design: Design, corner: str) -> float:
     charge = 0.0
     for name in ON_IBIAS:
         kind, w, l, nf = entries[name]
-        table = model.tables.table(kind, l, corner)
+        width = w if any(w == finger for _, finger, _ in FINGER_TABLES) else WIDTH
+        table = model.tables.table(kind, l, corner, width=width)
         charge += gate_charge(table, vsg) * w * nf / table.width
     return charge / design.ibias
 
@@ -588,10 +587,14 @@ KEPT_PASSIVES = {
 }
 
 
-# the copies' intended ratios, as in the signed-off cell: the replica is a seventh
-# of one half, and the error pair sinks a tenth of each branch
+# The copies' intended ratios. The replica is a seventh of one half, as in the
+# hand-sized cell. The error pair sinks 15 % of each branch where the hand cell
+# sinks a tenth: the engine's second stage puts about 1.5 times the hand cell's
+# gate on o1, and with a tenth the output common mode rang from rail to rail
+# through the start-up from a 20 ns ramp at ss_cold and 1.425 V (schematic),
+# while with 15 % and with 20 % it came up (doc/engine.rst).
 REPLICA_RATIO = 1 / 7
-ERROR_SHARE = 0.1
+ERROR_SHARE = 0.15
 
 
 # narrowest finger that a copy is drawn with, um
@@ -686,7 +689,7 @@ def drawn_ratios(design: Design) -> dict[str, float]:
 
 def sizes_text(design: Design, network: dict, source: str) -> str:
     from truscale.opamp import TOPOLOGY
-    lines = [f"# generated by {GENERATOR} from the [network] of {source}; do not edit",
+    lines = [f"# generated by {GENERATOR} from {source}; do not edit",
              'kit = "sky130"', "",
              "# Units: um for w and l, fF for capacitors. nf is the number of parallel fingers, each w wide.", "",
              "[supply]", f"vdd = {design.vdd!r}", f"vcm = {design.vcm!r}", f"vcmi = {design.vcmi!r}",
@@ -732,8 +735,8 @@ def worst_table(worst: list[Worst]) -> str:
     return table(rows)
 
 
-def device_table(design: Design, hand=None) -> str:
-    rows = [("device", "kind", "W x fingers", "L (um)") + (("hand W x fingers", "hand L") if hand else ())]
+def device_table(design: Design, beside=None) -> str:
+    rows = [("device", "kind", "W x fingers", "L (um)") + (("beside: W x fingers", "L") if beside else ())]
     entries = devices(design)
     for name in ("xpb", "xpt", "xp1", "xnc1", "xnf1", "xn2p", "xnk2p", "xpk2p", "xp2p", "xrp", "xrzp", "xccp"):
         entry = entries[name]
@@ -744,8 +747,8 @@ def device_table(design: Design, hand=None) -> str:
         else:
             size, length = "-", f"{entry[1]:g}"
         row = (name, entry[0], size, length)
-        if hand:
-            device = hand.devices[name]
+        if beside:
+            device = beside.devices[name]
             if device.nf is not None:
                 row += (f"{device.w:g} x {device.nf}", f"{device.l:g}")
             elif device.w is not None:
