@@ -656,11 +656,13 @@ at 62 dB (L 1.5, 77 fingers of 12 um, 1.381 mA) the extracted CI form met 20 of
 21 rows, with 67.9 dB at fs_hot and 63.7 dB at fs_hot and 1.425 V, settling
 8.89 ns at fs_hot_rhi_chi and 1.402 mA. It missed only the fast-ramp start-up.
 In the schematic that start-up came up once the error pair sank 15 % or 20 % of
-each branch instead of a tenth, so the engine now copies the load for 15 %.
+each branch instead of a tenth. Extracted (our own runs of the bench deck as
+signoff writes it, after ``signoff run --only pex`` on a scratch copy), 15 % was
+still 51 mV under ``vcm`` at 0.82 us, and 20 % held the band (0.743 to 0.753 V),
+so the engine now copies the load for a fifth of each branch.
 
-**Where it stands.** Two things keep the cell on the hand sizes. The fast-ramp
-start-up with the error share of 15 % has been run in the schematic only. And
-``miller_shrink`` is not caught: with the triode devices at a quarter width the
+**Where it stands.** ``miller_shrink`` keeps the cell on the hand sizes. It is
+not caught: with the triode devices at a quarter width the
 extracted phase margins of the third trial rose at every CI corner (62.2 to
 67.7 deg at sf_cold_rlo_clo, 74.9 to 84.6 deg at fs_hot_rhi_chi), and at
 fs_cold with both passives high too. In this design a larger nulling resistance
@@ -682,7 +684,21 @@ the fault visible, because a fourfold triode device would carry it past the edge
 The engine's model puts the edge lower: its worst margin falls from 68 deg at
 8 um to 43 deg at 10 um, at fs_cold_rhi_chi, while the extracted loop bench there
 with the fault, whose nulling resistance is about that of 10 um, gave 82 deg or
-more. Neither the rule nor the model's edge has been settled, and
+more.
+
+On the design with the fifth (extracted, our runs as above), a 10 um poly
+resistor raised the least margin at sf_cold_rlo_clo from 62.3 to 68.0 deg, and
+with the fault the hold network fell to 48.5 deg there and 18.5 deg at
+fs_hot_rhi_chi, so the fault was caught; but settling at fs_hot_rhi_chi went
+from 8.32 and 8.94 ns to 13.06 and 13.02 ns, past the 10 ns row, as the engine's
+model also predicts (11.8 ns at 9 um). A longer resistor is therefore not the
+answer. The difference from the hand cell lies in the native device's share of
+the nulling branch: the rule asks for half, but in whole 5 um fingers the
+native device came to two fingers and 230 of 831 ohm at tt_room (28 %), where
+the hand cell's is about 41 % (282 of 685 ohm). A fourfold native device then takes the branch to
+1.8 times its value instead of about 2.2 times. One finger would give 55 % but a
+nulling spread of 1.45 over the corners, past the engine's 1.35. A native finger
+of its own width, with tables built at that width, is the next step, and
 ``engine:opamp_sizing`` stays on ``signoff/pending``.
 
 Checks

@@ -193,17 +193,17 @@ def test_auxiliary_ratios():
     entries = sizing.devices(DESIGN)
     # 32 tail fingers of 5 um over 7 is 22.86 um: 5 fingers of 4.57 um
     assert entries["xptr"] == ("pfet_01v8_lvt", 4.57, 1.5, 5)
-    # two load fingers of 5 um at 2 x 0.15 / 0.85 (3.53 um): one finger of 3.53 um
-    assert entries["xet"] == ("nfet_01v8_lvt", 3.53, 0.5, 1)
+    # two load fingers of 5 um at 2 x 0.2 / 0.8: one whole finger of 5 um
+    assert entries["xet"] == ("nfet_01v8_lvt", 5.0, 0.5, 1)
     # the replica's load carries a seventh of a half, the loads the half less the error share
-    assert entries["xnlr"] == ("nfet_01v8_lvt", round(10 / 7 / 0.85, 2), 0.5, 1)
-    assert entries["xncr"] == ("nfet_01v8_lvt", round(20 / 7 / 0.85, 2), 0.5, 1)
+    assert entries["xnlr"] == ("nfet_01v8_lvt", round(10 / 7 / 0.8, 2), 0.5, 1)
+    assert entries["xncr"] == ("nfet_01v8_lvt", round(20 / 7 / 0.8, 2), 0.5, 1)
     intended = sizing.intended_ratios()
     for key, value in sizing.drawn_ratios(DESIGN).items():
         assert value == pytest.approx(intended[key], rel=0.01), key
 
     realised = sizing.drawn(DESIGN)
-    assert realised.error_share == pytest.approx(0.15, rel=0.01)
+    assert realised.error_share == pytest.approx(0.2, rel=0.01)
     assert realised.replica_ratio == pytest.approx(1 / 7, rel=0.01)
     assert entries["xpbc"] == entries["xpb"] == ("pfet_01v8_lvt", 5.0, 1.5, 4)
     assert entries["xnbc"] == ("nfet_01v8_lvt", 0.6, 2.0, 1)

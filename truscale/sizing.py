@@ -588,13 +588,14 @@ KEPT_PASSIVES = {
 
 
 # The copies' intended ratios. The replica is a seventh of one half, as in the
-# hand-sized cell. The error pair sinks 15 % of each branch where the hand cell
-# sinks a tenth: the engine's second stage puts about 1.5 times the hand cell's
-# gate on o1, and with a tenth the output common mode rang from rail to rail
-# through the start-up from a 20 ns ramp at ss_cold and 1.425 V (schematic),
-# while with 15 % and with 20 % it came up (doc/engine.rst).
+# hand-sized cell. The error pair sinks a fifth of each branch where the hand
+# cell sinks a tenth: the engine's second stage puts about 1.5 times the hand
+# cell's gate on o1, and with a tenth the output common mode rang from rail to
+# rail through the start-up from a 20 ns ramp at ss_cold and 1.425 V. With 15 %
+# it came up in the schematic but not in the extracted cell, and with a fifth in
+# both (doc/engine.rst).
 REPLICA_RATIO = 1 / 7
-ERROR_SHARE = 0.15
+ERROR_SHARE = 0.2
 
 
 # narrowest finger that a copy is drawn with, um
