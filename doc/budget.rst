@@ -10,9 +10,10 @@ The hour is shared out as follows, on two cores.
 =========================== ======== ===================================================
 part                        share    state
 =========================== ======== ===================================================
-engine, venv and pytest     6 min    5.3 min measured (venv, device tables,
-                                     sizing, pytest, the proof and the
-                                     prediction check)
+engine, venv and pytest     6 min    7.3 min measured at commit 0a49577, over
+                                     its share (venv, device tables, sizing,
+                                     pytest, the proof and the prediction
+                                     check); 5.3 min before the wider fingers
 op-amp                      12 min   built, about 8.5 min measured at commit
                                      a78fc3b (11.0 and 12.7 min in earlier runs)
 integrator                  30 min   not built
@@ -116,6 +117,17 @@ which the sizing 25.4 s on two processes), ``make test`` 674 s with pytest 74 s,
 spec 413 s and faults 179 s. The release form ran on the machine's other six
 cores at the same time, which is likely why spec and faults took longer than at
 a78fc3b; the op-amp did not change between the two.
+
+With the engine's wider pfet fingers and the 1.425 V crossings as requirements
+(commit 0a49577) the pinned clean clone ended in 1006 s: venv 45 s, ``make
+tables`` 242 s (105 more tables for the 8, 12 and 10 um pfet fingers), ``make``
+49 s (of which the sizing 41.4 s on two processes), ``make test`` 670 s with
+pytest 95 s, spec 405 s and faults 161 s. Our trial runs of the engine's cells
+used the other six cores for part of that time. The engine's part (venv,
+tables, sizing, pytest, proof and check) came to about 440 s, 7.3 minutes, past
+its 6-minute share; the op-amp's spec and faults stayed within theirs. The whole
+still ends well inside CI's hour, and the share will be looked at again when the
+cell is rebuilt from the engine's sizes.
 
 CI builds the device tables at all 15 corners and not only at the five of the CI
 form, as this page once planned. The whole set takes 143 s on two cores, and the
