@@ -5,9 +5,11 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout venv tables plots proof engine engine-check test signoff-release release
+.PHONY: all netlist layout venv tables plots proof engine views update engine-check test signoff-release release
 
-all: netlist layout engine
+# The engine's sizes and the views generated from them under build/rebuilt,
+# and the layout from the committed sizes, which signoff holds to the rebuilt ones.
+all: views layout
 
 venv: $(VENV)/.installed
 
@@ -31,6 +33,8 @@ $(VENV)/.plots: pyproject.toml $(VENV)/.installed
 	$(VENV)/bin/pip install -e '.[test,plots]'
 	touch $@
 
+# The committed netlist and bench values from the committed sizes. A fault
+# that patches the sizes rebuilds through this.
 netlist: venv
 	$(PYTHON) -m truscale netlist opamp
 
@@ -45,15 +49,25 @@ layout:
 proof: venv
 	$(PYTHON) -m truscale proof
 
-# The engine's op-amp sizes, for the network of sizes/opamp_network.toml,
-# beside the hand sizes of sizes/opamp.toml until the cell is rebuilt from
-# them. They are remade when the engine or its input change.
-ENGINE_SIZES := build/engine/opamp.toml
+# The engine's op-amp sizes for the network of sizes/opamp_network.toml and
+# the views generated from them, under build/rebuilt. signoff's [[rebuilt]]
+# holds the committed copies to these, and make update copies them over the
+# committed ones.
+REBUILT := build/rebuilt
+VIEWS := sizes/opamp.toml netlist/opamp.spice benches/opamp_network.inc
 
-engine: $(ENGINE_SIZES)
+engine: $(REBUILT)/sizes/opamp.toml
 
-$(ENGINE_SIZES): $(VENV)/.installed sizes/opamp_network.toml $(wildcard truscale/*.py) | tables
+$(REBUILT)/sizes/opamp.toml: $(VENV)/.installed sizes/opamp_network.toml $(wildcard truscale/*.py) | tables
 	$(PYTHON) -m truscale size opamp --out $@
+
+$(REBUILT)/netlist/opamp.spice $(REBUILT)/benches/opamp_network.inc &: $(REBUILT)/sizes/opamp.toml
+	$(PYTHON) -m truscale netlist opamp --sizes $< --out-dir $(REBUILT)
+
+views: $(addprefix $(REBUILT)/,$(VIEWS))
+
+update: views
+	for view in $(VIEWS); do cp $(REBUILT)/$$view $$view; done
 
 # The predictions against the engine's test amplifier in ngspice. It reads
 # the sizes as they are, because the pfet_table_for_nfet fault runs it on a
@@ -61,7 +75,7 @@ $(ENGINE_SIZES): $(VENV)/.installed sizes/opamp_network.toml $(wildcard truscale
 engine-check:
 	$(PYTHON) -m truscale check opamp
 
-test: venv tables engine
+test: venv tables views
 	@$(PYTHON) -m pytest; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests, which counts as a failure" >&2; fi; \
 	exit $$status

@@ -6,7 +6,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from conftest import ROOT, dump_toml, run_figures
+from conftest import CASES, ROOT, dump_toml, run_figures
 from truscale import amplifier, opamp, sizes as sizes_file
 from truscale.amplifier import Design, DesignError, Mos, from_sizes
 from truscale.tables import kit_library, library_section
@@ -36,8 +36,9 @@ def test_strips(fingers, drains, sources):
 
 # sizes files
 
-def test_from_sizes_hand(root):
-    design = from_sizes(sizes_file.load(root / "sizes" / "opamp.toml", opamp.KINDS))
+def test_from_sizes_hand():
+    # the hand-sized cell's sizes, kept as a test input
+    design = from_sizes(sizes_file.load(CASES / "opamp_sizes.toml", opamp.KINDS))
     assert design.pair == Mos("pfet_01v8_lvt", 0.7, 12, 8.0)
     assert (design.reference, design.tail, design.second_source) == (1, 28, 46)
     assert (design.source_w, design.source_l) == (10.0, 1.0)

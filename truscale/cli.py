@@ -266,7 +266,7 @@ def main(argv: list[str] | None = None) -> int:
                          help="file of the [network] capacitors that the op-amp drives")
     command.add_argument("--beside", default="sizes/opamp.toml", help="sizes file printed beside the engine's")
     command.add_argument("--tables", default=str(tables.TABLES_DIR), help="folder of the device and passive tables")
-    command.add_argument("--out", default="build/engine/opamp.toml", help="sizes file to write")
+    command.add_argument("--out", default="build/rebuilt/sizes/opamp.toml", help="sizes file to write")
     command.add_argument("--lengths", type=_lengths, help="size with these lengths only: pair L, pfet cascode L, "
                          "sources L and the reference's fingers, for example 0.75,1,1.5,4")
     for name, unit in (("settling-ns", "ns"), ("phase-margin-deg", "deg"), ("loop-gain-db", "dB"), ("supply-ma", "mA")):
@@ -284,7 +284,7 @@ def main(argv: list[str] | None = None) -> int:
 
     command = commands.add_parser("check", help="hold the predictions against the engine's test amplifier in ngspice")
     command.add_argument("cell", choices=["opamp"])
-    command.add_argument("--sizes", default="build/engine/opamp.toml", help="sizes file (default the engine's)")
+    command.add_argument("--sizes", default="sizes/opamp.toml", help="sizes file (default the cell's)")
     command.add_argument("--tables", default=str(tables.TABLES_DIR), help="folder of the device and passive tables")
     command.add_argument("--case", action="append", help="case to run (default tt_room and fs_hot)")
     command.add_argument("--out", default="build/engine/check", help="folder of the ngspice runs")

@@ -46,7 +46,7 @@ SETTLING = ("g1", "g2", "g4", "halve2", "halve4")
 SECOND_L = 0.35
 LENGTH_ORDER = [
     {"pair": pair, "pfet_cascode": cascode, "source": source, "reference": reference, "second": SECOND_L}
-    for pair in (0.75, 1.0) for cascode in (1.5, 2.0, 1.0) for source in (1.0, 1.5) for reference in (1, 2)
+    for pair in (0.75, 1.0) for cascode in (1.5, 2.0, 1.0) for source in (0.75, 1.0) for reference in (1, 2)
 ]
 
 # Finger widths of the pfets, um. The kit's models are binned in W, and at the
@@ -57,9 +57,13 @@ LENGTH_ORDER = [
 PAIR_W = 8.0
 PFET_CASCODE_W = 12.0
 SOURCE_W = 10.0
+# The native nulling device in 3 um fingers: in 5 um fingers it came to 28 % of
+# the nulling branch where half was asked, and a fourfold shrink of it then left
+# the phase margin met, so the miller_shrink fault could not show.
+NATIVE_W = 3.0
 # the tables that make tables builds for them: (kind, finger width, lengths)
 FINGER_TABLES = ((PFET, PAIR_W, (0.75, 1.0)), (PFET, PFET_CASCODE_W, (1.0, 1.5, 2.0)),
-                 (PFET, SOURCE_W, (1.0, 1.5)))
+                 (PFET, SOURCE_W, (0.75, 1.0)), (NATIVE, NATIVE_W, (0.5,)))
 CASCODE_L = 0.5
 LOAD_L = 0.5
 SOURCE_L = 1.0
@@ -78,7 +82,7 @@ SECOND_STAGE_SCAN = (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.5, 2.0, 2.6)
 
 # searched per design: the pair's gm/ID (S/A) and the Miller capacitor's side (um)
 GM_ID_PAIR = (8.0, 7.0, 9.0, 10.0)
-CC_SIDES = (13.0, 12.0, 14.0, 15.0)
+CC_SIDES = (14.0, 13.0, 12.0, 15.0)
 
 # The width that lifts each device's margin: the pair's drain margin rises
 # as o1 falls, so with a wider second stage, and the tail's as the pair's VSG
@@ -205,7 +209,7 @@ class Engine:
         return Design(source_l=lengths.get("source", SOURCE_L), reference=reference, source_w=SOURCE_W,
                       tail=2 * fingers(branch / unit), pair=pair, cascode=cascode, load=load, second=stage, second_cascode=stage_cascode,
                       pfet_cascode=pfet_cascode, second_source=fingers(second / unit),
-                      nulling=Mos(NATIVE, NULLING_L, 2), rz_length=2.0, cc_side=cc_side)
+                      nulling=Mos(NATIVE, NULLING_L, 2, NATIVE_W), rz_length=2.0, cc_side=cc_side)
 
     def headroom_worst(self, design: Design) -> tuple[str, str, float]:
         worst = None
