@@ -161,11 +161,14 @@ the figures are x^2 = 121/81, y = 27/11 and overheads of 146/55 and 201/55.
 Op-amp sizing
 -------------
 
-``truscale size opamp`` sizes the op-amp's signal path from the device tables and
-writes a complete sizes file to ``build/engine/opamp.toml``. The cell is still
-drawn from the hand sizes in ``sizes/opamp.toml``, so the engine's file sits beside
-them until the cell is rebuilt from it (two trial cells are described at the end
-of this section). The network is the one of the hand sizes
+``truscale size opamp`` sizes the op-amp's signal path from the device tables for
+the network of ``sizes/opamp_network.toml`` and writes a complete sizes file.
+``make`` runs it into ``build/rebuilt/sizes/opamp.toml`` and generates the netlist
+and the bench values from it beside; ``make update`` copies the three over the
+committed ``sizes/opamp.toml``, ``netlist/opamp.spice`` and
+``benches/opamp_network.inc``, and signoff's ``[[rebuilt]]`` holds the committed
+copies to the ones CI builds. The cell is drawn from these sizes since commit
+86d35ec; the trials that led there are at the end of this section. The network is the one of the hand sizes
 file (Cs = 350 fF, CI = 2.5 Cs, Cd = Cs, Cos = 600 fF, next stage 2 Cs), and the
 engine takes beta and the load of every configuration of the block form at every
 corner, with Cin the pair's cgg at that corner.
@@ -293,21 +296,22 @@ high, and at the specification's low-supply crossings: the four extremes at
 1.425 V with the same three passive corners (``fs_hot_vdd_1.425`` and so on), 57
 cases in all. The pfets are drawn in fingers of 8 um (pair), 12 um (cascode) and
 10 um (sources), and ``make tables`` sweeps those widths at every corner; the
-nfets keep 5 um. The pfet cascode's L is tried from 1.5 um, and Cc from 13 um.
+nfets keep 5 um. The pfet cascode's L is tried from 1.5 um.
 Each of these came from a trial cell (below, "Toward the engine-sized cell").
 Before them, the loop gain target was 61.5 dB in every configuration of the
 block form, the bias line had no requirement, the engine sized at 1.5 V only and
-every finger was 5 um wide.
+every finger was 5 um wide. The native nulling device is drawn in 3 um fingers
+and the sources may be 0.75 um long, and Cc is tried from 14 um (below).
 
-The lengths come first: pair L 0.75 or 1 um, pfet cascode 1, 1.5 or 2 um, pfet
-sources 1 or 1.5 um with 2 or 4 reference fingers for the 10 uA, shortest first,
-each sized at a pair gm/ID of 8 and Cc of 11 um until every requirement holds.
-With those lengths the engine then tries Cc of 10, 12 and 13 um and a pair gm/ID
-of 7, 9 and 10, one at a time, and keeps the design of least supply current. Any
-requirement that no design meets stops the command with the requirement and the
-case, and nothing is written. For example ``truscale size opamp --lengths
-0.75,1,1.5,4 --settling-ns 2`` stops with ``settling: 2 ns is not reached at
-fs_hot_rhi_chi``.
+The lengths come first: pair L 0.75 or 1 um, pfet cascode 1.5, 2 or 1 um, pfet
+sources 0.75 or 1 um with 1 or 2 reference fingers of 10 um for the 10 uA, in
+that order, each sized at a pair gm/ID of 8 and Cc of 14 um until every
+requirement holds. With those lengths the engine then tries Cc of 13, 12 and
+15 um and a pair gm/ID of 7, 9 and 10, one at a time, and keeps the design of
+least supply current. Any requirement that no design meets stops the command
+with the requirement and the case, and nothing is written. For example
+``truscale size opamp --lengths 0.75,1,1.5,4 --settling-ns 2`` stops with
+``settling: 2 ns is not reached at fs_hot_rhi_chi_vdd_1.425``.
 
 The run at commit e6a4e65 took 37.1 s on one core. Three length sets fell short
 of loop gain at fs_hot_rlo_clo (60.1 to 61.3 dB), one of them also of the nulling
@@ -534,10 +538,14 @@ miller_shrink and pair_drain_short, and CI runs it on every landing.
 Toward the engine-sized cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cell is still drawn from the hand sizes. Two trial cells were drawn from the
-engine's sizes, one before and one after the corrections below. Their sizes were
-written under ``build/`` and not committed, and the figures here come from those
-runs.
+Three trial cells were drawn from the engine's sizes before the cell was
+rebuilt from them. Their sizes were written under ``build/`` and not committed,
+and the figures here come from those runs. Our own runs of signoff's bench decks
+before the third trial used ngspice without signoff's start-up file, which sets
+``ngbehavior=hsa``; that changes the mismatch draw, so the mismatch samples of the
+first two trials below are not the samples that signoff draws, though their loop,
+settle and start-up figures agreed with signoff's where both were run. From the
+third trial on, our runs used signoff's start-up file.
 
 **First trial.** The engine of commit 5640ab1, with the pair rounded up to twelve
 fingers, because the layout draws the pair A B B A with a dummy at each end and
@@ -661,8 +669,7 @@ signoff writes it, after ``signoff run --only pex`` on a scratch copy), 15 % was
 still 51 mV under ``vcm`` at 0.82 us, and 20 % held the band (0.743 to 0.753 V),
 so the engine now copies the load for a fifth of each branch.
 
-**Where it stands.** ``miller_shrink`` keeps the cell on the hand sizes. It is
-not caught: with the triode devices at a quarter width the
+**The nulling branch.** ``miller_shrink`` was not caught: with the triode devices at a quarter width the
 extracted phase margins of the third trial rose at every CI corner (62.2 to
 67.7 deg at sf_cold_rlo_clo, 74.9 to 84.6 deg at fs_hot_rhi_chi), and at
 fs_cold with both passives high too. In this design a larger nulling resistance
@@ -697,9 +704,19 @@ the nulling branch: the rule asks for half, but in whole 5 um fingers the
 native device came to two fingers and 230 of 831 ohm at tt_room (28 %), where
 the hand cell's is about 41 % (282 of 685 ohm). A fourfold native device then takes the branch to
 1.8 times its value instead of about 2.2 times. One finger would give 55 % but a
-nulling spread of 1.45 over the corners, past the engine's 1.35. A native finger
-of its own width, with tables built at that width, is the next step, and
-``engine:opamp_sizing`` stays on ``signoff/pending``.
+nulling spread of 1.45 over the corners, past the engine's 1.35.
+
+**The engine-sized cell.** The native device is now drawn in 3 um fingers, and
+``make tables`` sweeps nfet_03v3_nvt at that width. The sources may also take L
+0.75 um, and Cc is tried from 14 um. The engine (commit 86d35ec) then chose
+sources of 10 uA a finger at L 0.75, a pair of 24 fingers of 8 um at L 0.75 on a
+260 uA tail, a second stage of 530 uA a side with a pfet cascode of 75 fingers of
+12 um at L 1.5, Cc of 14 um and a native device of three 3 um fingers (260 of
+759 ohm at tt_room) with 3.12 um of poly. It predicts 1.407 mA at fs_hot, a bias
+charge of 191.6 ns, 64.86 deg at ff_cold_rlo_clo, 64.42 dB at fs_hot_rlo_clo and
+1.425 V, and 9.47 ns at fs_hot_rhi_chi and 1.425 V. The CI form of that cell met
+all 21 rows and caught all three faults, ``miller_shrink`` included (op-amp note,
+sign-off results).
 
 Checks
 ------

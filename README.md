@@ -1,6 +1,6 @@
 # truscale
 
-truscale is a gm/ID sizing engine together with the companding switched-capacitor integrator that it sizes, on SKY130 at a 1.5 V supply. The integrator is the input stage of a receiver's channel filter that switches its own gain (0, 6 or 12 dB) instead of relying on an AGC in front of it. The first cell is the op-amp `opamp`, a fully differential two-stage Miller amplifier with a pfet-input first stage, a cascoded second stage and continuous-time common-mode feedback with a slow trim that holds the output common mode under device mismatch (see `doc/opamp.rst`). Its sizes live in `sizes/opamp.toml`, and an Hdl21 generator turns them into the schematic netlist and the bench values (the network capacitors and the length of the trim's steering resistor).
+truscale is a gm/ID sizing engine together with the companding switched-capacitor integrator that it sizes, on SKY130 at a 1.5 V supply. The integrator is the input stage of a receiver's channel filter that switches its own gain (0, 6 or 12 dB) instead of relying on an AGC in front of it. The first cell is the op-amp `opamp`, a fully differential two-stage Miller amplifier with a pfet-input first stage, a cascoded second stage and continuous-time common-mode feedback with a slow trim that holds the output common mode under device mismatch (see `doc/opamp.rst`). Its sizes in `sizes/opamp.toml` are written by the sizing engine (`truscale size opamp`) for the network of `sizes/opamp_network.toml`, and an Hdl21 generator turns them into the schematic netlist and the bench values (the network capacitors and the length of the trim's steering resistor).
 
 ## Building and testing
 
@@ -81,9 +81,9 @@ The engine carries the integrator's feedback factor and loads in the paper's for
 
 ## Op-amp sizing
 
-`truscale size opamp` (`make engine`) sizes the op-amp's signal path from the device tables for the network of `sizes/opamp_network.toml` and writes a complete sizes file to `build/engine/opamp.toml`, whose first line names its generator. It picks the lengths, the pair's gm/ID, Cc and the two stage currents so that settling, phase margin, loop gain (in the op-amp's bench networks), supply current, the start-up charge of the ibias line, headroom and the nulling branch hold at their worst case among the 15 corners and the four 1.425 V crossings, each with the passives nominal, low and high, and prints each worst case, the engine's sizes beside those of `sizes/opamp.toml` (`--beside`), its predictions and its own run time. The pfets are drawn in fingers of 8, 12 and 10 um (pair, cascode, sources) and the nfets of 5 um, the auxiliary copies (replica, error-pair tail) by width at their intended ratios, and the pair in multiples of four fingers, as the layout draws it. A requirement that it cannot meet stops it with the requirement and the case, and nothing is written:
+`truscale size opamp` (`make engine`) sizes the op-amp's signal path from the device tables for the network of `sizes/opamp_network.toml` and writes a complete sizes file to `build/rebuilt/sizes/opamp.toml`, whose first line names its generator. `make` then generates the netlist and the bench values from it under `build/rebuilt`, and `make update` copies the three over the committed `sizes/opamp.toml`, `netlist/opamp.spice` and `benches/opamp_network.inc`; signoff's `[[rebuilt]]` holds the committed copies to what CI builds, so the cell is drawn from the engine's sizes. It picks the lengths, the pair's gm/ID, Cc and the two stage currents so that settling, phase margin, loop gain (in the op-amp's bench networks), supply current, the start-up charge of the ibias line, headroom and the nulling branch hold at their worst case among the 15 corners and the four 1.425 V crossings, each with the passives nominal, low and high, and prints each worst case, the engine's sizes beside those of `sizes/opamp.toml` (`--beside`), its predictions and its own run time. The pfets are drawn in fingers of 8, 12 and 10 um (pair, cascode, sources) and the nfets of 5 um, the auxiliary copies (replica, error-pair tail) by width at their intended ratios, and the pair in multiples of four fingers, as the layout draws it. A requirement that it cannot meet stops it with the requirement and the case, and nothing is written:
 
-    truscale: no lengths meet every requirement; the last tried gave: no second-stage current from 0.4 to 2.6 times the first guess works; settling: 2 ns is not reached at fs_hot_rhi_chi
+    truscale: no lengths meet every requirement; the last tried gave: no second-stage current from 0.4 to 2.6 times the first guess works; settling: 2 ns is not reached at fs_hot_rhi_chi_vdd_1.425
 
 `--lengths` fixes the lengths, `--settling-ns`, `--phase-margin-deg`, `--loop-gain-db` and `--supply-ma` replace the targets, and `--grid-search` runs a plain grid search over the same tables afterwards and prints the ratio of the run times. `truscale check opamp` (`make engine-check`) simulates the engine's own test amplifier in ngspice at tt_room and fs_hot and holds gm of each device, GBW and the second pole to the predictions within 25 %. It ends with `prediction check: PASS` or `prediction check: FAIL` and exits with status 1 on a failure. `truscale predict opamp --sizes FILE --case CASE` prints the engine's predictions for any sizes file in the networks of the op-amp's own benches. The cell is still drawn from the hand sizes. `doc/engine.rst` describes the model, the method and the figures.
 
