@@ -168,10 +168,10 @@ and the bench values from it beside; ``make update`` copies the three over the
 committed ``sizes/opamp.toml``, ``netlist/opamp.spice`` and
 ``benches/opamp_network.inc``, and signoff's ``[[rebuilt]]`` holds the committed
 copies to the ones CI builds. The cell is drawn from these sizes since commit
-86d35ec; the trials that led there are at the end of this section. The network is the one of the hand sizes
-file (Cs = 350 fF, CI = 2.5 Cs, Cd = Cs, Cos = 600 fF, next stage 2 Cs), and the
-engine takes beta and the load of every configuration of the block form at every
-corner, with Cin the pair's cgg at that corner.
+86d35ec; the trials that led there are at the end of this section. The network
+is that of the hand-sized cell (Cs = 350 fF, CI = 2.5 Cs, Cd = Cs, Cos = 600 fF,
+next stage 2 Cs), and the engine takes beta and the load of every configuration
+of the block form at every case, with Cin the pair's cgg at that case.
 
 The model
 ~~~~~~~~~

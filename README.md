@@ -8,10 +8,10 @@ Two commands cover the normal work:
 
 | command | result |
 |---|---|
-| `make` | writes the netlists from the sizes, draws the layouts and sizes the op-amp with the engine (`truscale size opamp`), all into `build/` |
+| `make` | sizes the op-amp with the engine (`truscale size opamp`), writes its sizes, netlist and bench values under `build/rebuilt` and draws the layout from the committed sizes, all into `build/` |
 | `make test` | builds the device tables if they are out of date, runs pytest, the proof (`truscale proof`) and the engine's prediction check (`truscale check opamp`), then `signoff run signoff/opamp.toml` in the CI form |
 
-`make netlist`, `make layout`, `make tables`, `make proof`, `make engine`, `make engine-check` and `make venv` run the parts on their own, and `make signoff-release` and `make release` run the release form (below). `make tables` sweeps every device, L and corner in ngspice into `build/tables/` (`doc/tables.rst`), and `make plots` draws the pictures of `doc/tables.rst` from them. Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'` (`make plots` adds matplotlib). `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and the device tables and runs `make` and `make test`.
+`make netlist`, `make layout`, `make tables`, `make proof`, `make engine`, `make views`, `make engine-check` and `make venv` run the parts on their own, `make update` copies the engine's sizes and the views generated from them over the committed ones (signoff holds the committed copies to the ones CI builds), and `make signoff-release` and `make release` run the release form (below). `make tables` sweeps every device, L and corner in ngspice into `build/tables/` (`doc/tables.rst`), and `make plots` draws the pictures of `doc/tables.rst` from them. Every Python step uses the project's venv in `.venv`, which `make venv` creates with `python3.11` and fills with `pip install -e '.[test]'` (`make plots` adds matplotlib). `PDK_ROOT` defaults to `/opt/pdk`. CI runs `.ci/run` from a fresh clone, which checks the tools, builds the venv and the device tables and runs `make` and `make test`.
 
 `signoff` is the sign-off tool of the machine. It is installed there and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits 0 when everything that fails is listed in `signoff/pending`. `make test` then passes although the block is still open.
 
