@@ -925,3 +925,86 @@ their own decks and are schematic figures, not the sign-off's.
 The second reviewer did not run extracted netlists, the passive or release
 corners, the settle and cmswing benches, noise, layout or LVS, or the inputs
 released from a rail with no DC path.
+
+Review of the engine-sized op-amp's error-pair share
+----------------------------------------------------
+
+The plan keeps the auxiliary circuits at the hand-sized cell's ratios. The
+engine-sized cell departs from it in one place: its error pair sinks a fifth of
+each first-stage branch instead of a tenth, with the replica's cascode and load
+wider by 1/0.8 (``doc/opamp.rst``, common-mode feedback). One fresh reviewer who
+had only the requirements and the plan reviewed that change, with the figures of
+the cell's two sign-off forms, and ran nothing. L1 to L6 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - At a fixed gm/ID the pair's offset and its tail's copy error cost twice
+       the share of the trim's range. The range in use already reaches -46 %
+       and the common mode +17.0 mV against 20 mV, and no corner was given.
+     - medium
+     - Both figures are mean -+ 3 sigma of 30 samples. The worst are at
+       ``sf_cold`` and 1.425 V, which the CI form now runs; the release form
+       runs ``tt_room``, ``sf_cold`` and ``ss_cold`` at 1.425 V. The other
+       corners and the same seeds on a cell with the hand ratio were not run.
+     - ``crossing_mismatch_cm``, ``crossing_mismatch_range`` and their
+       ``_ss_cold`` rows in the release form
+   * - L2
+     - With the fast loop stronger, the error that the slow trim integrates is
+       smaller and the trim slower, which the start-up window and the mismatch
+       bench's fixed read time depend on.
+     - medium
+     - Start-up from a 1 us and a 20 ns ramp came into the band at every corner
+       of the release form. The rerun of one sample with twice the settling
+       time was not done.
+     - ``startup``, ``crossing_startup``, ``crossing_startup_fast_ramp``; the
+       rerun is open
+   * - L3
+     - The start-up fix was shown at one corner, one ramp and nominal devices,
+       and the MIM high corner adds capacitance on o1.
+     - medium
+     - The fast-ramp start-up at ``ss_cold`` and 1.425 V is a row in both forms,
+       and the release form runs it at the four extremes. The passive corners,
+       other ramps and the mismatch samples at that start-up were not run, and
+       the integrator's start-up bench is not built.
+     - ``crossing_startup_fast_ramp``; the rest open, the integrator's
+       start-up with its cell (``integrator:cells:integrator``)
+   * - L4
+     - The plan's sentence on the auxiliary ratios no longer holds, a share
+       found by trial is fragile, and the engine must know the 0.8 split and
+       the error pair's own headroom.
+     - medium
+     - The sizes file records ``error_pair_to_branch = 0.2`` and the design note
+       gives the reason. The engine's model carries the loads at 0.8 of the
+       branch, and the prediction check's test amplifier sinks the error
+       share from o1. The error pair's own devices keep the hand cell's size,
+       and the engine does not check their headroom or set the share from the
+       o1 capacitance. The plan's sentence is in a shared file that this
+       project does not edit.
+     - ``tests/test_sizing.py`` (copy ratios), ``truscale check opamp``; the
+       rest open
+   * - L5
+     - The error pair's drains load o1, so the first-stage gain falls, and the
+       integrator's configurations were not run.
+     - medium
+     - The loop gain's worst is 65.36 dB at ``fs_hot`` and 62.58 dB at
+       ``fs_hot`` and 1.425 V, with ``ff_hot`` at 1.425 V run in the release
+       form. The integrator is not built.
+     - ``loop_gain``, ``crossing_loop_gain``; the integrator's rows on
+       ``signoff/pending``
+   * - L6
+     - Supply current and noise were not reported with the change.
+     - low
+     - The supply current's worst is 1.449 mA at ``fs_hot`` against 2.0 mA.
+       Noise is a stretch row of the integrator and was not run.
+     - ``supply_current``; ``integrator:spec:noise``
+
+The reviewer found the replica's widening consistent and the common-mode margin,
+the settling and the offset effect acceptable.
