@@ -310,7 +310,7 @@ requirement holds. With those lengths the engine then tries Cc of 13, 12 and
 15 um and a pair gm/ID of 7, 9 and 10, one at a time, and keeps the design of
 least supply current. Any requirement that no design meets stops the command
 with the requirement and the case, and nothing is written. For example
-``truscale size opamp --lengths 0.75,1,1.5,4 --settling-ns 2`` stops with
+``truscale size opamp --lengths 0.75,1.5,1,1 --settling-ns 2`` stops with
 ``settling: 2 ns is not reached at fs_hot_rhi_chi_vdd_1.425``.
 
 The run at commit e6a4e65 took 37.1 s on one core. Three length sets fell short

@@ -135,7 +135,7 @@ def test_impossible_requirement_names_it(model):
 def test_size_command_writes_nothing_when_it_fails(tmp_path, capsys, monkeypatch, model):
     monkeypatch.setattr("truscale.cli.engine_model", lambda folder: model)
     out = tmp_path / "engine.toml"
-    status = main(["size", "opamp", "--lengths", "0.75,1,1.5,4", "--settling-ns", "2", "--out", str(out)])
+    status = main(["size", "opamp", "--lengths", "0.75,1.5,1,1", "--settling-ns", "2", "--out", str(out)])
     assert status == 1 and not out.exists()
     assert "settling: 2 ns is not reached at" in capsys.readouterr().err
 

@@ -268,7 +268,7 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--tables", default=str(tables.TABLES_DIR), help="folder of the device and passive tables")
     command.add_argument("--out", default="build/rebuilt/sizes/opamp.toml", help="sizes file to write")
     command.add_argument("--lengths", type=_lengths, help="size with these lengths only: pair L, pfet cascode L, "
-                         "sources L and the reference's fingers, for example 0.75,1,1.5,4")
+                         "sources L and the reference's fingers, for example 0.75,1.5,1,1")
     for name, unit in (("settling-ns", "ns"), ("phase-margin-deg", "deg"), ("loop-gain-db", "dB"), ("supply-ma", "mA")):
         command.add_argument(f"--{name}", type=_positive, help=f"target in {unit} instead of the engine's own")
     command.add_argument("--grid-search", action="store_true",
