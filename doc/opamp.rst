@@ -391,7 +391,9 @@ four (3 um to 0.75 um), which raises their part of the nulling branch fourfold
 form of commit e70b80d the least phase margin under the fault was 35.7 deg at
 ``fs_hot`` with both passives high, 42.0 deg at ``fs_hot``, 42.7 deg at
 ``ss_cold`` and 59.0 deg at ``tt_room``, and 69.7 to 78.5 deg at the other four
-corners. ``pair_drain_short`` adds a metal bar between o1p and o1n in the layout
+corners. The release form on commit 6776784 adds 36.7 deg at ``ss_hot``, 38.4 deg
+at ``fs_room``, 39.1 deg at ``fs_cold`` and ``ss_room`` and 54.2 deg at
+``tt_hot``. ``pair_drain_short`` adds a metal bar between o1p and o1n in the layout
 generator, and LVS fails. ``pfet_table_for_nfet`` is the engine's fault
 (``doc/engine.rst``). All three are caught in both forms.
 
