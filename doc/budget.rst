@@ -10,12 +10,14 @@ The hour is shared out as follows, on two cores.
 =========================== ======== ===================================================
 part                        share    state
 =========================== ======== ===================================================
-engine, venv and pytest     6 min    7.3 min measured at commit 0a49577, over
+engine, venv and pytest     6 min    8.4 min measured at commit d777495, over
                                      its share (venv, device tables, sizing,
                                      pytest, the proof and the prediction
                                      check); 5.3 min before the wider fingers
-op-amp                      12 min   built, about 8.5 min measured at commit
-                                     a78fc3b (11.0 and 12.7 min in earlier runs)
+op-amp                      12 min   built, 17.0 min measured at commit
+                                     d777495 with the engine-sized cell, over
+                                     its share (about 8.5 min with the
+                                     hand-sized cell at commit a78fc3b)
 integrator                  30 min   not built
 comparators                 6 min    not built
 room left                   6 min
@@ -128,6 +130,18 @@ tables, sizing, pytest, proof and check) came to about 440 s, 7.3 minutes, past
 its 6-minute share; the op-amp's spec and faults stayed within theirs. The whole
 still ends well inside CI's hour, and the share will be looked at again when the
 cell is rebuilt from the engine's sizes.
+
+With the cell rebuilt from the engine's sizes (commit d777495) the pinned clean
+clone, with the machine otherwise idle, ended in 1528 s: venv 42 s, ``make
+tables`` 293 s, ``make`` 66 s (of which the sizing 55.2 s on two processes),
+pytest 120 s, drc, lvs and pex 28 s, spec 704 s and faults 290 s. The op-amp's
+part (drc, lvs, pex, spec and faults) came to about 1 020 s, 17.0 minutes
+against its 12-minute share, and the engine's part to about 8.4 minutes
+against 6. The whole is 25.5 minutes, inside CI's hour. The op-amp's spec took
+405 s in the run of commit 0a49577 with the hand-sized cell. The engine-sized
+cell's extracted netlist is larger, and its CI form runs one more case (``ff_hot``
+with both passives low, where ``crossing_settling_passive`` is worst). Bringing
+the two parts back inside their shares is open.
 
 CI builds the device tables at all 15 corners and not only at the five of the CI
 form, as this page once planned. The whole set takes 143 s on two cores, and the

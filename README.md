@@ -43,6 +43,8 @@ Times on this project's 8-core machine, from a clean clone with an empty `HOME`:
 | `.ci/run` whole, with the engine's op-amp sizing and prediction check | not run | 816 s (a78fc3b) |
 | `.ci/run` whole, with the engine's bias-charge and loop-gain steps | 406 s (1e645ba) | 900 s (38fcc18, release form on the other cores) |
 | `.ci/run` whole, with the engine's wider pfet fingers and the 1.425 V crossings | 532 s (623a722, six cores) | 1006 s (0a49577, trial runs on the other cores) |
+| `.ci/run` whole, with the cell rebuilt from the engine's sizes | not run | 1528 s (d777495) |
+| release form, engine-sized cell | 888 s (19d246a, six cores, beside a pinned CI run) | not run |
 | release form (`make signoff-release`), not in CI | 385 s (cc8a539) | not run |
 | `make tables` from empty, whole process (d2f0653) | 61 s | 157 s |
 
