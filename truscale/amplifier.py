@@ -282,14 +282,13 @@ class Model:
         self._tables = {}
         self._stacks = {}
 
-    def cases(self, passives=PASSIVE_CORNERS, low_supply: bool = True) -> list[Case]:
+    def cases(self, passives=PASSIVE_CORNERS) -> list[Case]:
         """Every corner of the tables with each passive corner, then the low-supply crossings."""
         found = [Case(corner.name, passive, corner.temp, corner.vdd)
                  for corner in self.corners.values() for passive in passives]
-        if low_supply:
-            found += [Case(corner.name, passive, corner.temp, LOW_SUPPLY, low_supply=True)
-                      for corner in self.corners.values() if corner.name in LOW_SUPPLY_CORNERS
-                      for passive in passives]
+        found += [Case(corner.name, passive, corner.temp, LOW_SUPPLY, low_supply=True)
+                  for corner in self.corners.values() if corner.name in LOW_SUPPLY_CORNERS
+                  for passive in passives]
         return found
 
     def case(self, name: str) -> Case:

@@ -522,7 +522,8 @@ def bias_charge_time(model: Model, design: Design, corner: str) -> float:
     charge = 0.0
     for name in ON_IBIAS:
         kind, w, l, nf = entries[name]
-        width = w if any(w == finger for _, finger, _ in FINGER_TABLES) else WIDTH
+        swept = any(kind == swept_kind and w == finger and l in lengths for swept_kind, finger, lengths in FINGER_TABLES)
+        width = w if swept else WIDTH
         table = model.tables.table(kind, l, corner, width=width)
         charge += gate_charge(table, vsg) * w * nf / table.width
     return charge / design.ibias
