@@ -283,9 +283,21 @@ The procedure (``truscale/sizing.py``) is:
    longer changes.
 5. The check over all 45 cases and every configuration of the block form (hold,
    g1, g2, g4, both halvings and the four update cycles). The settling target is
-   held in the normal phi2 states, because the doubling cycles have rows of their
-   own. The loop gain is held in the op-amp's own bench networks (hold, int, dbl1
-   and dbl2), where its rows are measured.
+   held in the normal phi2 states only. The loop gain is held in the op-amp's own
+   bench networks (hold, int, dbl1 and dbl2), where its rows are measured.
+
+   The integrator's settling row covers the doubling cycles too, and there
+   the op-amp as now sized misses 10 ns, because the loop's crossover scales
+   with beta (0.20 to 0.27 in the doubling cycles, 0.31 in the normal phase).
+   In our runs of the op-amp's settle bench on the extracted cell of commit
+   64eecd5, with the network and the drive changed to each doubling, the slower
+   step took 9.73 ns at tt_room and 11.87 ns at fs_hot in the first doubling
+   from g1 = 2 (the loop bench's dbl1 network), and 10.03 and 12.76 ns in the
+   second doubling (4 cs on x, cnext + cib on the output), against 6.09 and
+   7.58 ns in the int network. Both miss at ff_hot as well and stay under
+   9.1 ns at ss_cold and sf_cold. The loop bench's dbl2 network puts 2 cs on x
+   and settles within 7.9 ns at those five corners, so it does not stand for
+   the second doubling.
 
 Between steps 2 and 3 the loop gain is lifted where it falls short: the second
 stage's input device is widened by a tenth at a time, which lowers o1 and so gives

@@ -32,7 +32,10 @@ Ports
 port             direction   meaning
 ================ =========== ==================================================
 vdd, vss         supply      1.5 V and ground
-inp, inn         input       inputs, common mode 0.45 V
+inp, inn         input       inputs, common mode 0.45 V, which must be held at
+                             vcmi until the supply and bias are up, because
+                             with floating inputs the op-amp does not start at
+                             most corners, typical included
 outp, outn       output      outputs, common mode 0.75 V (outp follows inp)
 senp, senn       input       far ends of the common-mode sense resistors
 vcm              input       0.75 V reference for the output common mode
@@ -42,6 +45,19 @@ ibias            input       10 uA sunk by the outside
 The integrator ties ``senp`` to ``outp`` and ``senn`` to ``outn`` at its top level.
 The sense ports are brought out so that a loop probe placed between the outputs and
 the network also breaks the common-mode loop.
+
+With floating inputs the outputs rise during the supply ramp and the network lifts
+the input common mode (to about 1.24 V at ``tt_room``). The input pair and its
+replica turn off, ``nr`` falls and the error-pair tail starves, and nothing brings
+the inputs back, so the output common mode cycles between the rails (design review
+K1).
+We ran the extracted cell of commit 64eecd5 in the integration network with no DC
+path on the inputs, a 10 uA nfet mirror on ``ibias`` and the references rising
+with a 1 us supply ramp to 1.5 V. Ten microseconds after the ramp an output was
+still 729 to 750 mV from ``vcm`` at 11 of the 15 corners, ``tt_room`` among them.
+Only ``tt_hot``, ``ff_hot``, ``fs_hot`` and ``fs_room`` started. On the hold
+network of ``tests/test_opamp_float_start.py`` at 1.5 V the cell ends 749 mV from
+``vcm`` at ``tt_cold`` and starts at ``tt_room``.
 
 Devices
 -------

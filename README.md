@@ -83,7 +83,7 @@ The engine carries the integrator's feedback factor and loads in the paper's for
 
 ## Op-amp sizing
 
-`truscale size opamp` (`make engine`) sizes the op-amp's signal path from the device tables for the network of `sizes/opamp_network.toml` and writes a complete sizes file to `build/rebuilt/sizes/opamp.toml`, whose first line names its generator. `make` then generates the netlist and the bench values from it under `build/rebuilt`, and `make update` copies the three over the committed `sizes/opamp.toml`, `netlist/opamp.spice` and `benches/opamp_network.inc`; signoff's `[[rebuilt]]` holds the committed copies to what CI builds, so the cell is drawn from the engine's sizes. It picks the lengths, the pair's gm/ID, Cc and the two stage currents so that settling, phase margin, loop gain (in the op-amp's bench networks), supply current, the start-up charge of the ibias line, headroom and the nulling branch hold at their worst case among the 15 corners and the four 1.425 V crossings, each with the passives nominal, low and high, and prints each worst case, the engine's sizes beside those of `sizes/opamp.toml` (`--beside`), its predictions and its own run time. The pfets are drawn in fingers of 8, 12 and 10 um (pair, cascode, sources) and the nfets of 5 um, the auxiliary copies (replica, error-pair tail) by width at their intended ratios, and the pair in multiples of four fingers, as the layout draws it. A requirement that it cannot meet stops it with the requirement and the case, and nothing is written:
+`truscale size opamp` (`make engine`) sizes the op-amp's signal path from the device tables for the network of `sizes/opamp_network.toml` and writes a complete sizes file to `build/rebuilt/sizes/opamp.toml`, whose first line names its generator. `make` then generates the netlist and the bench values from it under `build/rebuilt`, and `make update` copies the three over the committed `sizes/opamp.toml`, `netlist/opamp.spice` and `benches/opamp_network.inc`; signoff's `[[rebuilt]]` holds the committed copies to what CI builds, so the cell is drawn from the engine's sizes. It picks the lengths, the pair's gm/ID, Cc and the two stage currents so that settling (in the normal phi2 states), phase margin, loop gain (in the op-amp's bench networks), supply current, the start-up charge of the ibias line, headroom and the nulling branch hold at their worst case among the 15 corners and the four 1.425 V crossings, each with the passives nominal, low and high, and prints each worst case, the engine's sizes beside those of `sizes/opamp.toml` (`--beside`), its predictions and its own run time. The pfets are drawn in fingers of 8, 12 and 10 um (pair, cascode, sources) and the nfets of 5 um, the auxiliary copies (replica, error-pair tail) by width at their intended ratios, and the pair in multiples of four fingers, as the layout draws it. A requirement that it cannot meet stops it with the requirement and the case, and nothing is written:
 
     truscale: no lengths meet every requirement; the last tried gave: no second-stage current from 0.4 to 2.6 times the first guess works; settling: 2 ns is not reached at fs_hot_rhi_chi_vdd_1.425
 
